@@ -1,0 +1,48 @@
+# HERD build
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all deps build sweeps sizing cosim system check signoff clean
+
+all: deps build system
+
+deps:
+	bash .ci/install.sh
+
+build: sizing cosim
+
+# sg13_lv sweeps for the sizing table
+sweeps: build/sweeps/.done
+
+build/sweeps/.done: sizing/sweep.sp sizing/.spiceinit
+	mkdir -p build/sweeps
+	cp sizing/.spiceinit .spiceinit
+	ngspice -b sizing/sweep.sp > build/sweeps/sweep.log 2>&1 || (cat build/sweeps/sweep.log; rm -f .spiceinit; exit 1)
+	rm -f .spiceinit
+	grep -q "swept L = 8u" build/sweeps/sweep.log
+	touch $@
+
+sizing: build/sweeps/.done
+	$(PYTHON) sizing/gmid.py --sweeps build/sweeps --devices sizing/devices.csv --out doc/sizing.rst
+
+# Verilator library of the trim SAR for d_cosim
+cosim:
+	bash logic/build.sh
+
+# whole-IP system bench at the typical corner
+system: cosim
+	$(SIGNOFF) sim signoff/herd.toml system --corner tt
+
+check: deps
+	$(PYTHON) -m pytest -v tests
+
+signoff: build
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit $$?; \
+	done
+
+clean:
+	rm -rf build
