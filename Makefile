@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build sweeps sizing cosim system check signoff clean
+.PHONY: all deps build sweeps sizing cosim system plots check signoff clean
 
 all: deps build system
 
@@ -34,6 +34,12 @@ cosim:
 # whole-IP system bench at the typical corner
 system: cosim
 	$(SIGNOFF) sim signoff/herd.toml system --corner tt
+
+# datasheet curves from the step and loop benches at tt
+plots:
+	$(SIGNOFF) sim signoff/herd.toml step --corner tt
+	$(SIGNOFF) sim signoff/herd.toml loop --corner tt
+	$(PYTHON) doc/plot_curves.py
 
 check: deps
 	$(PYTHON) -m pytest -v tests

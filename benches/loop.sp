@@ -96,6 +96,11 @@ let pm_dm_deg = 180 + phase_dm
 let pm_cm_deg = 180 + phase_cm
 let fc_dm_mhz = fc_dm/1e6
 let fc_cm_mhz = fc_cm/1e6
+* keep the loop gains for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.dat mag_dm ph_dm mag_cm ph_cm
+
 echo "pm_dm_deg = $&pm_dm_deg"
 echo "pm_cm_deg = $&pm_cm_deg"
 echo "a0_db = $&a0_db"

@@ -46,6 +46,11 @@ let gain = (vhigh - vlow)/0.2
 let vocm_mv = 500*(cm_end_p + cm_end_n)
 let idd_ma = -isup*1e3
 let startup_vocm_mv = 500*(cm_start_p + cm_start_n)
+* keep the waveform for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata step_response.dat vdiff
+
 echo "settle_ns = $&settle_ns"
 echo "gain = $&gain"
 echo "vocm_mv = $&vocm_mv"
