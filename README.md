@@ -21,7 +21,37 @@ open-loop output with a StrongARM comparator.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the transistor schematic (junction areas and estimated wire loads, no
+extracted layout, no model), from the CI run of commit 558d36c on a clean clone with an empty HOME
+(`bash .ci/run`, which ran `signoff run signoff/herd.toml`; verdict `SIGNOFF OPEN`). The limits are the
+specification's. Mismatch rows cover 20 fixed seeds at each corner named.
+
+| Row | Limit | tt (worst) | Worst of tt, slow, fast | Source | Status |
+|---|---|---|---|---|---|
+| settle: 0.1% settling, 0.8 Vpp differential step | at most 250 ns | 78.7 ns | 93.2 ns (fast) | schematic | met |
+| pm_dm: differential loop phase margin | at least 55 deg | 69.0 deg | 61.0 deg (fast) | schematic | met |
+| pm_cm: common-mode loop phase margin | at least 45 deg | 56.4 deg | 51.6 deg (fast) | schematic | met |
+| gain: closed-loop gain from the source's open-circuit voltage | 3.96 to 4.04 | 4.0036 | 3.9690 (fast) | schematic | met |
+| vocm: output common mode | 585 to 615 mV | 601.8 mV | 585.5 mV (fast) | schematic | met |
+| startup: output common mode 2 us after the supply ramp | 585 to 615 mV | 601.8 mV | 585.5 mV (fast) | schematic | met |
+| thd: THD at 1 MHz, 0.8 Vpp (tt and slow) | at most -60 dBc | -84.0 dBc | -79.6 dBc (slow) | schematic | met |
+| idd: supply current (tt) | at most 1.2 mA | 0.439 mA | 0.439 mA (tt) | schematic | met |
+| function_tt: gain after calibration, whole IP, tt | 3.96 to 4.04 | 4.0036 | 4.0036 (tt) | schematic | met |
+| function: gain after calibration, whole IP | 3.96 to 4.04 | 4.0036 | 3.9690 (fast) | schematic | met |
+| offset_trimmed: input offset after trim, 20 seeds (tt and slow) | -0.6 to 0.6 mV | -0.266 to 0.226 mV | 0.280 mV (slow, seed 3) | schematic | met |
+| offset_fullscale_source: offset after trim with a 0.1 V differential source, 20 seeds (tt), project row | -0.6 to 0.6 mV | -0.266 to 0.226 mV | -0.266 mV (tt) | schematic | met |
+| offset_untrimmed: input offset before trim, 20 seeds (tt and slow) | reported only | -1.02 to 1.07 mV | -1.11 mV (slow) | schematic | reported |
+| noise: input-referred noise at 1 MHz, stretch | at most 20 nV/rtHz | 24.2 nV/rtHz | 26.3 nV/rtHz (fast) | schematic | missed (stretch), pending |
+| model_settle: model settling against the transistor result | -15% to 15% | not measured | | model | pending: model not built |
+| logic_bench: self-checking logic bench failures | at most 0 | not measured | | RTL | pending: bench not built |
+| logic_reset: unknown outputs after reset | at most 0 | not measured | | RTL | pending: test not built |
+| flow_setup: worst setup slack, slow corner | at least 0 ns | not measured | | flow | pending: flow not built |
+| flow_hold: worst hold slack, fast corner | at least 0 ns | not measured | | flow | pending: flow not built |
+| flow_route: violations after detailed routing | at most 0 | not measured | | flow | pending: flow not built |
+
+The open-loop DC gain of the OTA (loop bench, a0_db, schematic) is 57.3 dB at tt and 54.4 dB at fast,
+against the plan's budget of 60 dB; it is on the pending list. The locked herd_ota.limits.toml rows after
+extraction are not run yet, because herd_ota is not drawn (see `signoff/pending`).
 
 ## Getting started
 
