@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry records a design failure met while HERD was built, with its cause and the fix that went in.
-Figures are from the schematic at tt unless a corner is named.
+Figures are from the schematic at tt unless a corner is named, from the bench runs made while each
+fault was found and fixed (``signoff sim signoff/herd.toml BENCH --corner tt``), not from the CI run.
 
 Amplifier core
 --------------
