@@ -1,34 +1,71 @@
 * HERD common-mode feedback
 
-.subckt herd_cmfb VDD VSS OUTP OUTN VOCM VBP CMO
+.subckt herd_cmfb VDD VSS OUTP OUTN VOCM VBN CMO
 
 * output sense divider, ratio 1/2
-XRSENP OUTP SENSE VSS rhigh w=0.5u l=135u $ 440 kOhm unit
-XRSENN OUTN SENSE VSS rhigh w=0.5u l=135u $ 440 kOhm unit
-XRSENA SENSE VSS VSS rhigh w=0.5u l=135u $ 440 kOhm unit
-XRSENB SENSE VSS VSS rhigh w=0.5u l=135u $ 440 kOhm unit
-XCSENP OUTP SENSE cap_cmim w=8.16u l=8.16u $ 100 fF, above the pair's gate
-XCSENN OUTN SENSE cap_cmim w=8.16u l=8.16u $ 100 fF, above the pair's gate
-XCSENA SENSE VSS cap_cmim w=5.8u l=5.8u $ 50 fF, with the gate and rhigh ends keeps the ratio flat
-XCSENB SENSE VSS cap_cmim w=5.8u l=5.8u $ 50 fF, with the gate and rhigh ends keeps the ratio flat
+* The divider is a lag network. Its 1/2 resistive ratio gives the loop its DC gain, and the
+* capacitive ratio of 1/15 sets the crossover near 5 MHz. The zero at Rtop x Ctop (0.7 MHz)
+* is the closed loop's slow pole, so keep Rtop x Ctop short for start-up.
+XRSENP1 OUTP senp1 VSS rhigh w=0.5u l=92u $ four 0.3 MOhm segments, 1.2 MOhm, zero at 0.74 MHz with the top caps
+XRSENP2 senp1 senp2 VSS rhigh w=0.5u l=92u
+XRSENP3 senp2 senp3 VSS rhigh w=0.5u l=92u
+XRSENP4 senp3 SENSE VSS rhigh w=0.5u l=92u
+XRSENN1 OUTN senn1 VSS rhigh w=0.5u l=92u $ four 0.3 MOhm segments, 1.2 MOhm
+XRSENN2 senn1 senn2 VSS rhigh w=0.5u l=92u
+XRSENN3 senn2 senn3 VSS rhigh w=0.5u l=92u
+XRSENN4 senn3 SENSE VSS rhigh w=0.5u l=92u
+XRSENA1 SENSE sena1 VSS rhigh w=0.5u l=92u $ four 0.3 MOhm segments, 1.2 MOhm
+XRSENA2 sena1 sena2 VSS rhigh w=0.5u l=92u
+XRSENA3 sena2 sena3 VSS rhigh w=0.5u l=92u
+XRSENA4 sena3 VSS VSS rhigh w=0.5u l=92u
+XRSENB1 SENSE senb1 VSS rhigh w=0.5u l=92u $ four 0.3 MOhm segments, 1.2 MOhm
+XRSENB2 senb1 senb2 VSS rhigh w=0.5u l=92u
+XRSENB3 senb2 senb3 VSS rhigh w=0.5u l=92u
+XRSENB4 senb3 VSS VSS rhigh w=0.5u l=92u
+XCSENP OUTP SENSE cap_cmim w=11u l=11u $ 180 fF
+XCSENN OUTN SENSE cap_cmim w=11u l=11u $ 180 fF
+XCSENA SENSE VSS cap_cmim w=40.8u l=40.8u $ 2.5 pF, DC to HF gain ratio 7.5
+XCSENB SENSE VSS cap_cmim w=40.8u l=40.8u $ 2.5 pF
 
 * reference divider, same ratio
-XRREFP VOCM REF VSS rhigh w=0.5u l=135u $ 440 kOhm unit
-XRREFN VOCM REF VSS rhigh w=0.5u l=135u $ 440 kOhm unit
-XRREFA REF VSS VSS rhigh w=0.5u l=135u $ 440 kOhm unit
-XRREFB REF VSS VSS rhigh w=0.5u l=135u $ 440 kOhm unit
-XCREFP VOCM REF cap_cmim w=8.16u l=8.16u $ 100 fF, above the pair's gate
-XCREFN VOCM REF cap_cmim w=8.16u l=8.16u $ 100 fF, above the pair's gate
-XCREFA REF VSS cap_cmim w=5.8u l=5.8u $ 50 fF, with the gate and rhigh ends keeps the ratio flat
-XCREFB REF VSS cap_cmim w=5.8u l=5.8u $ 50 fF, with the gate and rhigh ends keeps the ratio flat
+XRREFP1 VOCM refp1 VSS rhigh w=0.5u l=92u $ four 0.3 MOhm segments, 1.2 MOhm
+XRREFP2 refp1 refp2 VSS rhigh w=0.5u l=92u
+XRREFP3 refp2 refp3 VSS rhigh w=0.5u l=92u
+XRREFP4 refp3 REF VSS rhigh w=0.5u l=92u
+XRREFN1 VOCM refn1 VSS rhigh w=0.5u l=92u $ four 0.3 MOhm segments, 1.2 MOhm
+XRREFN2 refn1 refn2 VSS rhigh w=0.5u l=92u
+XRREFN3 refn2 refn3 VSS rhigh w=0.5u l=92u
+XRREFN4 refn3 REF VSS rhigh w=0.5u l=92u
+XRREFA1 REF refa1 VSS rhigh w=0.5u l=92u $ four 0.3 MOhm segments, 1.2 MOhm
+XRREFA2 refa1 refa2 VSS rhigh w=0.5u l=92u
+XRREFA3 refa2 refa3 VSS rhigh w=0.5u l=92u
+XRREFA4 refa3 VSS VSS rhigh w=0.5u l=92u
+XRREFB1 REF refb1 VSS rhigh w=0.5u l=92u $ four 0.3 MOhm segments, 1.2 MOhm
+XRREFB2 refb1 refb2 VSS rhigh w=0.5u l=92u
+XRREFB3 refb2 refb3 VSS rhigh w=0.5u l=92u
+XRREFB4 refb3 VSS VSS rhigh w=0.5u l=92u
+XCREFP VOCM REF cap_cmim w=11u l=11u $ 180 fF
+XCREFN VOCM REF cap_cmim w=11u l=11u $ 180 fF
+XCREFA REF VSS cap_cmim w=40.8u l=40.8u $ 2.5 pF, same response as the sense side for VOCM steps
+XCREFB REF VSS cap_cmim w=40.8u l=40.8u $ 2.5 pF
+
+* tail bias from the replica
+XMCBN VBC VBN VSS VSS sg13_lv_nmos w=30.16u l=8u ng=8 as=6.409p ad=5.127p ps=41.1u pd=32.88u $ eight load fingers, 10 uA
+XMCBP VBC VBC VDD VDD sg13_lv_pmos w=8u l=2.08u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u $ four tail units, 2.08 um for matching
 
 * PMOS comparison pair
-XMTAIL CTAIL VBP VDD VDD sg13_lv_pmos w=32u l=1.04u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u $ 16 VBP units, 40 uA
-XMSEN CMO SENSE CTAIL CTAIL sg13_lv_pmos w=24u l=0.52u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u $ gm/Id 15, small gate on the divider
-XMREF DUMP REF CTAIL CTAIL sg13_lv_pmos w=24u l=0.52u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u $ gm/Id 15, small gate on the divider
+XMTAIL CTAIL VBC VDD VDD sg13_lv_pmos w=24u l=2.08u ng=12 as=4.76p ad=4.08p ps=32.76u pd=28.08u $ 12 tail units, 32 uA, 0.29 V Vds at slow
+XMSEN CMO SENSE CTAIL CTAIL sg13_lv_pmos w=48u l=1.04u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u $ gm/Id 17, 0.27 mS
+XMREF DUMP REF CTAIL CTAIL sg13_lv_pmos w=48u l=1.04u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u $ gm/Id 17, 0.27 mS
 
 * diode outputs
-XMCMO CMO CMO VSS VSS sg13_lv_nmos w=14u l=4u ng=8 as=2.975p ad=2.38p ps=20.9u pd=16.72u $ 20 uA, 10 /V, L of the CMFB share
-XMDUMP DUMP DUMP VSS VSS sg13_lv_nmos w=14u l=4u ng=8 as=2.975p ad=2.38p ps=20.9u pd=16.72u $ matches the CMO diode
+* XMCX takes 6/7 of the reference side's current out of the CMO diode, which is left with
+* 1/7 of it (2.3 uA). A change at the sense input moves the CMO current by 1 + 6/7 times the
+* sense side's change, and the two-finger shares copy it twice. The transconductance into X1
+* is 3.7 times the pair's, so that mismatch at X1 costs little output common mode.
+* All three devices run 2.3 uA per finger, so CMO and DUMP sit at one voltage.
+XMCMO CMO CMO VSS VSS sg13_lv_nmos w=1.75u l=1.04u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u $ one finger, 2.3 uA, short for a high CMG pole
+XMCX CMO DUMP VSS VSS sg13_lv_nmos w=21u l=2.08u ng=6 as=4.76p ad=3.57p ps=30.72u pd=23.04u $ six of the seven dump fingers, 2.08 um for ratio matching
+XMDUMP DUMP DUMP VSS VSS sg13_lv_nmos w=24.5u l=2.08u ng=7 as=4.76p ad=4.76p ps=30.72u pd=30.72u $ seven fingers at 2.3 uA
 
 .ends herd_cmfb
