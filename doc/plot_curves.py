@@ -11,7 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-STEP_TIME = 4e-6
+STEP_TIME = 29e-6
+FINAL_WINDOW = (29.9e-6, 29.99e-6)
 
 
 def read_columns(path, names):
@@ -32,7 +33,7 @@ def read_columns(path, names):
 def plot_step(path, out):
     time, vdiff = read_columns(path, ["time", "vdiff"])
     window = (time > STEP_TIME - 20e-9) & (time < STEP_TIME + 300e-9)
-    final = np.mean(vdiff[(time > 4.9e-6) & (time < 4.99e-6)])
+    final = np.mean(vdiff[(time > FINAL_WINDOW[0]) & (time < FINAL_WINDOW[1])])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True, dpi=80)
     top.plot((time[window] - STEP_TIME) * 1e9, vdiff[window], color="tab:blue")
     top.set_ylabel("OUTP - OUTN (V)")
