@@ -6,9 +6,9 @@
 VSUP vdd 0 pwl(0 0 1u {vdd})
 IBIAS 0 ibias 10u
 
-* output common-mode reference with a 10 mV step at 3 us
+* output common-mode reference with a 10 mV step at 6 us
 VVOCM vocm_mid 0 {0.6 + 0}
-VCMSTEP vocm_src vocm_mid pwl(0 0 3u 0 3.001u 10m)
+VCMSTEP vocm_src vocm_mid pwl(0 0 6u 0 6.001u 10m)
 RVOCM vocm_src vocm 1k
 
 * differential source at zero
@@ -26,13 +26,13 @@ CLOADN outn 0 2p
 
 .control
 save v(outp) v(outn)
-tran 0.5n 5u 0 1n
+tran 1n 16u 0 20n
 
 * measure the output common mode before the step, at the end and at its peak
 let vcm = (v(outp) + v(outn))/2
-meas tran cm_before avg vcm from=2.5u to=2.99u
-meas tran cm_after avg vcm from=4.5u to=4.99u
-meas tran cm_peak max vcm from=3u to=5u
+meas tran cm_before avg vcm from=5.5u to=5.99u
+meas tran cm_after avg vcm from=15.5u to=15.99u
+meas tran cm_peak max vcm from=6u to=16u
 let cm_step = cm_after - cm_before
 
 * find the last exit from a 1% band of the step
@@ -41,10 +41,10 @@ let cm_step = cm_after - cm_before
 let band = 0.01*abs(cm_step)
 let cm_err = abs(vcm - cm_after) - band
 let cm_tlast = 1
-meas tran cm_tlast when cm_err=0 cross=last from=3u
+meas tran cm_tlast when cm_err=0 cross=last from=6u
 let cm_settle_ns = 1e6
-if cm_tlast < 4.5u
-  let cm_settle_ns = (cm_tlast - 3u)*1e9
+if cm_tlast < 15.5u
+  let cm_settle_ns = (cm_tlast - 6u)*1e9
 end
 
 * take the overshoot against the size of the output step, so that an inverted or

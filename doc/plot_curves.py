@@ -11,8 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-STEP_TIME = 29e-6
-FINAL_WINDOW = (29.9e-6, 29.99e-6)
+STEP_TIME = 27e-6
+FINAL_WINDOW = (27.9e-6, 27.99e-6)
 
 
 def read_columns(path, names):
