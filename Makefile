@@ -3,8 +3,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSING_BENCHES = loop cmstep step system
+CROSSING_CORES = 3
 
-.PHONY: all deps build sweeps sizing cosim system plots check signoff clean
+.PHONY: all deps build sweeps sizing cosim system plots crossings test check signoff clean
 
 all: deps build system
 
@@ -41,8 +43,14 @@ plots:
 	$(SIGNOFF) sim signoff/herd.toml loop --corner tt
 	$(PYTHON) doc/plot_curves.py
 
-check: deps
+# shortest benches at the corner crossings, outside CI, three runs at a time
+crossings: cosim
+	$(PYTHON) doc/crossings.py --signoff $(SIGNOFF) --cores $(CROSSING_CORES) --out doc/crossings.rst $(CROSSING_BENCHES)
+
+test:
 	$(PYTHON) -m pytest -v tests
+
+check: deps test
 
 signoff: build
 	@for config in $(CONFIGS); do \

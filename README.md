@@ -61,8 +61,9 @@ You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Verila
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, runs the gm/Id sweeps, writes the sizing table, builds the Verilator library of the trim SAR for ngspice's d_cosim, and runs the whole-IP system bench at the typical corner (gain, offsets before and after trim, held code) |
-| `make check` | installs the Python packages and runs the pytest suite |
+| `make check` | installs the Python packages and runs the pytest suite (`make test` runs the suite alone) |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
+| `make crossings` | runs the shortest bench of each block once at the corner crossings, outside CI, and writes `doc/crossings.rst` with every figure, misses and failures included |
 | `bash .ci/run` | what CI runs: install, build, tests, `signoff run` on each configuration, and the pending list |
 
 Run one bench at one corner while you work, for example
@@ -86,6 +87,7 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | `sizing/` | gm/Id sweep deck, device intent table and `gmid.py` |
 | `signoff/` | configuration, locked limits and the pending list |
 | `tests/` | pytest suite |
-| `doc/` | sizing table, design review, design notes |
+| `doc/` | sizing table, design review, design notes, figures at the corner crossings |
+| `crossings/` | the passives-against-transistors corners that only `make crossings` runs |
 
 The model, layout and flow folders of the plan are not populated yet (see `signoff/pending`).
