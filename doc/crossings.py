@@ -279,7 +279,12 @@ def git_state():
         return "a tree that is not a git checkout"
     changed = [line[3:] for line in changed if line.strip()]
     if changed:
-        return f"commit {commit} with local changes to {', '.join(changed)}"
+        # name each changed file by its blob, so that the circuits of a run can be found again
+        described = []
+        for name in changed:
+            blob = subprocess.run(["git", "hash-object", "--", name], cwd=ROOT, capture_output=True, text=True)
+            described.append(f"{name} (blob {blob.stdout.strip()[:10]})" if blob.returncode == 0 else name)
+        return f"commit {commit} with local changes to {', '.join(described)}"
     return f"commit {commit}"
 
 
