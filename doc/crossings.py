@@ -109,8 +109,8 @@ def read_run(log, bench, corner, at, row_figures, extra=()):
             summaries.append(line)
         else:
             raise ValueError(f"unparsed line: {line!r}")
-    if len(summaries) != 1:
-        raise ValueError(f"expected one summary line of {bench}, found {len(summaries)}")
+    if not summaries:
+        raise ValueError(f"expected a summary line of {bench}, found none")
     if not rows:
         raise ValueError("signoff printed no row")
     if trailers != 1:
@@ -119,13 +119,19 @@ def read_run(log, bench, corner, at, row_figures, extra=()):
         if name not in row_figures:
             raise ValueError(f"row {name} is not a row of bench {bench}")
 
-    # check that the run is the one that was asked for
-    label = summaries[0].partition(": ")[0][len(bench) + 1:]
-    printed_corner, printed_at = parse_label(label)
-    if printed_corner != corner:
-        raise ValueError(f"summary line is for corner {printed_corner}, not {corner}")
-    if set(printed_at) != set(at) or not all(same_setting(printed_at[key], at[key]) for key in at):
-        raise ValueError(f"summary line is for {label!r}, not for {corner} with {at}")
+    # keep the run that was asked for; rows with settings of their own add further runs
+    asked = []
+    for summary in summaries:
+        label = summary.partition(": ")[0][len(bench) + 1:]
+        printed_corner, printed_at = parse_label(label)
+        if printed_corner != corner:
+            raise ValueError(f"summary line is for corner {printed_corner}, not {corner}")
+        if set(printed_at) == set(at) and all(same_setting(printed_at[key], at[key]) for key in at):
+            asked.append(summary)
+    if len(asked) != 1:
+        labels = [summary.partition(": ")[0] for summary in summaries]
+        raise ValueError(f"expected one summary line for {corner} with {at}, found {len(asked)} among {labels}")
+    summaries = asked
 
     # keep signoff's reason when it voided the run
     if any(status.startswith("not measured") for _, status in rows):

@@ -206,11 +206,11 @@ def test_figure_table_marks_a_miss_and_a_figure_without_row():
     for index, (name, *_) in enumerate(crossings.CROSSINGS):
         missed = ["pm_cm"] if index == 1 else []
         runs.append({"crossing": name, "bench": "loop", "problem": None, "missed": missed,
-                     "figures": {"pm_dm_deg": f"6{index}.5", "pm_cm_deg": f"4{index}.5", "a0_db": "55.1"}})
+                     "figures": {"pm_dm_deg": f"6{index}.5", "pm_cm_deg": f"4{index}.5", "fc_dm_mhz": "13.5"}})
     lines = crossings.figure_table("loop", runs, specs)
     text = "\n".join(lines)
     assert "**41.5** (missed)" in text
     assert "**40.5**" not in text and "**61.5**" not in text
-    row = lines.index("   * - ``a0_db``")
+    row = lines.index("   * - ``fc_dm_mhz``")
     assert lines[row + 1] == "     - no row"
-    assert lines[row + 2:row + 8] == ["     - 55.1"] * 6
+    assert lines[row + 2:row + 8] == ["     - 13.5"] * 6
