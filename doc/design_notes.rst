@@ -31,9 +31,70 @@ and the nulling resistor to 2.6 kOhm, which gives 69 degrees.
 load. a0_db is now the return ratio divided by the feedback factor, which agreed within 0.01 dB with a
 separate open-loop run with the loop broken at the OTA inputs.
 
+**The common-mode loop gain changed sign at the slow corner.** The loop bench read T_cm = -707 at 10 Hz.
+The output common mode reaches the summing nodes through Rf and moves the tail's drain, and the tail's
+output conductance (20 uS at slow with 0.24 V across it) turns that into common-mode current at X1. This
+inner loop is positive. The replica then set only the fixed loads' 25 of 40 uA, so 37.5% of the tail's
+change was left uncancelled and the inner loop gain reached about one. The replica now sets 37.5 of the
+40 uA, and the CMFB share carries only the rest, so T_cm is positive at every corner and crossing.
+
+**The common-mode margin fell to 40 degrees at fast with 1.08 V.** Three lags sat under the 4 MHz
+crossover. The sense divider's lag doublet was too close, the 4 um CMO and share devices put a pole on
+CMG, and the CM loop has no lead from Rf as the differential loop does. A run with VBP held by a large
+capacitor also showed 20 degrees lost through VBP, which the output common mode moves through the gate
+capacitance of the second-stage loads and which feeds the tail. An RC filter on the tail's gate did not
+help, because it moved the inner loop's phase instead. The fix was to shorten the CMO and share devices
+to 1.04 um, to make the replica a quarter of the stage (its lower VBN impedance alone gave 4.5 degrees),
+and to raise the Miller capacitors to 0.7 pF. pm_cm is now 50 degrees at that crossing.
+
+**The output common mode spread 7.3 mV sigma over 20 seeds at slow.** Runs with the kit's mismatch left
+on one group of devices at a time showed the CMFB diodes (5.8 mV) and the tail against its replica
+(4.4 mV) as the main terms, while the CMFB pair gave 0.8 mV and the divider resistors 1.2 mV. The
+diodes' error acts as an offset of the CMFB amplifier, and the tail's error is divided by the
+transconductance from the sense node into X1. XMCX now takes 6/7 of the reference current out of a
+one-finger CMO diode, which two-finger shares copy, so the transconductance into X1 is 3.7 times the
+pair's. The pair went to 48 um at 1.04 um (0.27 mS) and XMCX and XMDUMP to 2.08 um. The bottom divider
+capacitors grew to 2.5 pF to hold the crossover near 5 MHz. The spread is now 2.5 mV sigma at slow.
+
+**The output common mode sat 14 mV high.** With the cross mirror at 2/3, the CMO diode gave 5.4 uA at
+balance, but the shares needed 4.4 uA. The CMO, cross-mirror and dump devices are now sized at one
+current per finger, so the balance follows the finger count, and 6 of 7 dump fingers put the centre
+within 3 mV at every corner.
+
+**Start-up missed by 16 mV with fast transistors and wcs passives.** While the outputs are held at VDD,
+the sense divider charges to VDD/2. At the release the outputs fall to ground, but the capacitive
+divider passes only 7% of that fall, so SENSE stays above REF and the loop keeps the outputs low until
+the divider discharges, about 1.4 us with wcs passives. The common mode read 569 mV 2 us after the
+release. Halving the divider resistors fixed start-up but cost 10 degrees of pm_cm. Two diode-connected
+NMOS clamps now drain SENSE into the outputs when it lies more than a threshold above them. They are off
+in operation, and a matched pair from REF to VOCM cancels their leakage, which moved the common mode by
+7 mV at 95 C without it. Start-up now reads 600 mV at that crossing.
+
+**The larger replica cost 1.8 degrees of differential margin.** The replica pair's gates sit on the
+summing nodes, and its doubled gate capacitance added lag there. The 0.7 pF Miller capacitors restore
+59 degrees at fast, and settling stays near 110 ns.
+
+**The gain spread from 3.962 to 4.020 over the corners.** The fixed 500 Ohm source takes 6% of the input
+resistance, so the +-11% rppd corners move the gain by about +-0.65%, and the loop-gain error is largest at
+fast. The Rf trim segment went from 5.65 um to 7.2 um, which centres the gain between the slow and fast
+corners (3.971 to 4.029).
+
 The open-loop gain is still short of the plan's budget (57.3 dB at tt and 54.4 dB at fast against 60 dB
 at fast). sg13_lv NMOS devices give a gm/gds of only 35 to 45 even at 8 um at the drain voltage that
-the first stage allows. This is listed in ``signoff/pending``.
+the first stage allows. A longer second-stage driver (2.08 um at the same width) was also tried. It raised the loaded gain by only
+0.1 dB, because Rf loads the output with about 40 uS, and it cost 6 degrees of differential margin, so it
+was not kept. This is listed in ``signoff/pending``.
+
+Benches
+-------
+
+**The start-up switch could not hold the outputs.** A 20 um PMOS held the outputs at VDD only until
+IBIAS arrived, after which the second-stage drivers pulled them to 0.33 to 0.84 V before the release. The
+step bench now releases the outputs as IBIAS starts.
+
+**The settling time depended on the time step.** With a fixed 1 ns maximum step over the whole run, the
+Gear integration moved a 0.77 mV undershoot across the 0.80 mV band, and the settling read 93 ns where
+finer steps read 77.6 ns. The step bench now takes 1 ns points only from the step onwards.
 
 Trim DAC
 --------
