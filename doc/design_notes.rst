@@ -57,7 +57,7 @@ pair's. The pair went to 48 um at 1.04 um (0.27 mS) and XMCX and XMDUMP to 2.08 
 capacitors grew to 2.5 pF to hold the crossover near 5 MHz. The spread is now 2.5 mV sigma at slow.
 
 **The output common mode sat 14 mV high.** With the cross mirror at 2/3, the CMO diode gave 5.4 uA at
-balance, but the shares needed 4.4 uA. The CMO, cross-mirror and dump devices are now sized at one
+balance, but the shares needed 4.4 uA. The CMO, cross-mirror and dump devices now run close to one
 current per finger, so the balance follows the finger count, and 6 of 7 dump fingers put the centre
 within 3 mV at every corner.
 
