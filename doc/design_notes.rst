@@ -45,7 +45,10 @@ capacitor also showed 20 degrees lost through VBP, which the output common mode 
 capacitance of the second-stage loads and which feeds the tail. An RC filter on the tail's gate did not
 help, because it moved the inner loop's phase instead. The fix was to shorten the CMO and share devices
 to 1.04 um, to make the replica a quarter of the stage (its lower VBN impedance alone gave 4.5 degrees),
-and to raise the Miller capacitors to 0.7 pF. pm_cm is now 50 degrees at that crossing.
+and to raise the Miller capacitors to 0.7 pF, which gave 50 degrees at that crossing. The extracted core
+then showed the same VBP path through about 18 fF from each output to VBP (11 fF after rerouting). A
+4 pF capacitor from VBP to VDD in ``herd_bias`` now holds VBP, and pm_cm at fast with 1.08 V rose from
+50.0 to 55.0 degrees on the schematic (loop bench).
 
 **The output common mode spread 7.3 mV sigma over 20 seeds at slow.** Runs with the kit's mismatch left
 on one group of devices at a time showed the CMFB diodes (5.8 mV) and the tail against its replica
