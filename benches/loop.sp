@@ -15,15 +15,14 @@ RSRCP srcp inp 500
 RSRCN srcn inn 500
 
 * blocks joined as in herd_analog, opened at the OTA outputs and between CMO and CMG
-XOTA vdd 0 snp snn otap otan vocm vbp vbn cmo cmg x1p x1n herd_ota
-XBIAS vdd 0 ibias vbp vbn herd_bias
+XOTA vdd 0 snp snn otap otan vocm vbp cmo cmg x1p x1n herd_ota
+XBIAS vdd 0 ibias vbp herd_bias
 XDAC vdd 0 vbp 0 0 0 0 0 vdd 0 x1p x1n herd_trim_dac
 XCOMP vdd 0 outp outn 0 comp herd_comparator
 XFEEDBACK vdd 0 inp inn outp outn snp snn 0 0 herd_feedback
 XWIREOP outp 0 cparasitic c=30f
 XWIREON outn 0 cparasitic c=30f
 XWIREVBP vbp 0 cparasitic c=20f
-XWIREVBN vbn 0 cparasitic c=10f
 XWIRECM cmg 0 cparasitic c=5f
 
 * injection points
@@ -61,8 +60,6 @@ alter @iinjc[acmag] = 1
 ac dec 40 1 10g
 
 * combine the two injections of each loop, T = (Tv Ti - 1)/(Tv + Ti + 2)
-* The tail's output conductance closes a weak positive CM loop through Rf, so t_cm
-* reads negative below a few kHz. The margin is read at the crossover.
 let tv_dm = -(ac1.v(otap) - ac1.v(otan))/(ac1.v(outp) - ac1.v(outn))
 let idrive_dm = ac2.i(vinjp) - ac2.i(vinjn)
 let ti_dm = idrive_dm/(1 - idrive_dm)
@@ -90,6 +87,11 @@ meas ac phase_dm find ph_dm at=fc_dm
 meas ac phase_cm find ph_cm at=fc_cm
 meas ac a0_low find a0_ota at=10
 meas ac t0_low find mag_dm at=10
+* Read the CM loop gain at 10 Hz with its sign, because a negative value there means a
+* right-half-plane pole in the broken loop and the margin at the crossover certifies nothing.
+let t_cm_re = real(t_cm)
+meas ac t_cm_low find t_cm_re at=10
+let t_cm_10hz = t_cm_low
 let a0_db = a0_low
 let t0_dm_db = t0_low
 let pm_dm_deg = 180 + phase_dm
@@ -107,6 +109,7 @@ echo "a0_db = $&a0_db"
 echo "fc_dm_mhz = $&fc_dm_mhz"
 echo "fc_cm_mhz = $&fc_cm_mhz"
 echo "t0_dm_db = $&t0_dm_db"
+echo "t_cm_10hz = $&t_cm_10hz"
 .endc
 
 .end

@@ -1,6 +1,6 @@
 * HERD bias mirror
 
-.subckt herd_bias VDD VSS IBIAS VBP VBN
+.subckt herd_bias VDD VSS IBIAS VBP
 
 * input diode
 XMIN IBIAS IBIAS VSS VSS sg13_lv_nmos w=7u l=4u ng=4 as=1.785p ad=1.19p ps=12.54u pd=8.36u $ 10 uA, 10 /V
@@ -8,10 +8,5 @@ XMIN IBIAS IBIAS VSS VSS sg13_lv_nmos w=7u l=4u ng=4 as=1.785p ad=1.19p ps=12.54
 * PMOS reference line
 XMREF VBP IBIAS VSS VSS sg13_lv_nmos w=6.6u l=4u ng=4 as=1.683p ad=1.122p ps=11.94u pd=7.96u $ 6% narrower than XMIN for its 0.3 V higher Vds
 XMVBP VBP VBP VDD VDD sg13_lv_pmos w=8u l=1.04u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u $ four 2 um units at 2.5 uA, 10 /V
-
-* NMOS load line
-XMFEED VBNTOP VBP VDD VDD sg13_lv_pmos w=8u l=1.04u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u $ 10 uA into the VBN diode
-XMLIFT VBNTOP VBNTOP VBN VSS sg13_lv_nmos w=13.7u l=8u ng=4 as=3.493p ad=2.329p ps=22.59u pd=15.06u $ holds the feed near the tail's Vds
-XMVBN VBN VBN VSS VSS sg13_lv_nmos w=13.7u l=8u ng=4 as=3.493p ad=2.329p ps=22.59u pd=15.06u $ four 3.43 um load units at 2.5 uA
 
 .ends herd_bias

@@ -4,12 +4,12 @@
 .include herd_stage2.sp
 .include herd_cmfb.sp
 
-.subckt herd_ota VDD VSS INP INN OUTP OUTN VOCM VBP VBN CMO CMG X1P X1N
+.subckt herd_ota VDD VSS INP INN OUTP OUTN VOCM VBP CMO CMG X1P X1N
 
 * stages and CM loop
-XSTAGE1 VDD VSS INP INN X1P X1N VBP VBN CMG herd_stage1
+XSTAGE1 VDD VSS INP INN X1P X1N VBP CMG VBN herd_stage1
 XSTAGE2 VDD VSS X1P X1N OUTP OUTN VBP herd_stage2
-XCMFB VDD VSS OUTP OUTN VOCM VBP CMO herd_cmfb
+XCMFB VDD VSS OUTP OUTN VOCM VBN CMO herd_cmfb
 
 * estimated wire loads
 XWIREP X1P VSS cparasitic c=10f

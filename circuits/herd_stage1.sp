@@ -1,9 +1,9 @@
 * HERD first stage
 
-.subckt herd_stage1 VDD VSS INP INN X1P X1N VBP VBN CMG
+.subckt herd_stage1 VDD VSS INP INN X1P X1N VBP CMG VBN
 
 * tail source
-XMTAIL TAIL VBP VDD VDD sg13_lv_pmos w=60u l=1.04u ng=30 as=10.54p ad=10.2p ps=73.78u pd=70.2u $ 30 VBP units, 75 uA
+XMTAIL TAIL VBP VDD VDD sg13_lv_pmos w=64u l=1.04u ng=32 as=11.56p ad=10.88p ps=79.56u pd=74.88u $ 32 VBP units, 80 uA
 
 * degenerated input pair
 * The pair's bulk is tied to the tail node. This lowers |Vt| by the body effect and gives
@@ -13,12 +13,28 @@ XRDEGN TAIL SN VSS rppd w=2u l=5.15u $ 700 Ohm, gm1 x Rdeg = 0.5
 XMINP X1P INP SP TAIL sg13_lv_pmos w=204u l=1.04u ng=8 as=43.35p ad=34.68p ps=258.4u pd=206.7u $ gm/Id 19 for gm1 0.71 mS at 37 uA, 8 Lmin for output resistance
 XMINN X1N INN SN TAIL sg13_lv_pmos w=204u l=1.04u ng=8 as=43.35p ad=34.68p ps=258.4u pd=206.7u $ gm/Id 19 for gm1 0.71 mS at 37 uA, 8 Lmin for output resistance
 
+* replica of the input stage
+* An eighth-scale copy of the tail, Rdeg and pair, with its gates on the summing nodes, sets
+* the load bias. The loads and the CMFB tail then follow the tail over process and temperature,
+* and also when the summing-node common mode moves the tail's drain, which cancels the positive
+* common-mode loop that the tail's output conductance closes through Rf.
+* Keep the replica's finger widths equal to the main devices': the kit's sg13_lv_pmos model
+* gives a 20.4 um finger 2.5 times the current density of a 25.5 um finger at the same bias.
+XMRTAIL RTAIL VBP VDD VDD sg13_lv_pmos w=8u l=1.04u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u $ 4 VBP units, 10 uA, an eighth of the tail
+XRRDEG1 RTAIL rdeg1 VSS rppd w=2u l=5.15u $ four Rdeg units in series, same drop as Rdeg
+XRRDEG2 rdeg1 rdeg2 VSS rppd w=2u l=5.15u
+XRRDEG3 rdeg2 rdeg3 VSS rppd w=2u l=5.15u
+XRRDEG4 rdeg3 RS VSS rppd w=2u l=5.15u
+XMRINP VBN INP RS RTAIL sg13_lv_pmos w=25.5u l=1.04u ng=1 as=8.67p ad=8.67p ps=51.68u pd=51.68u $ one finger of the pair
+XMRINN VBN INN RS RTAIL sg13_lv_pmos w=25.5u l=1.04u ng=1 as=8.67p ad=8.67p ps=51.68u pd=51.68u $ one finger of the pair
+XMVBN VBN VBN VSS VSS sg13_lv_nmos w=15.08u l=8u ng=4 as=3.845p ad=2.564p ps=24.66u pd=16.44u $ four load fingers at 2.5 uA
+
 * fixed share of the loads
-XMLOADP X1P VBN VSS VSS sg13_lv_nmos w=37.7u l=8u ng=10 as=7.691p ad=6.409p ps=49.32u pd=41.1u $ 27 uA, L = 8 um for A0
-XMLOADN X1N VBN VSS VSS sg13_lv_nmos w=37.7u l=8u ng=10 as=7.691p ad=6.409p ps=49.32u pd=41.1u $ 27 uA, L = 8 um for A0
+XMLOADP X1P VBN VSS VSS sg13_lv_nmos w=37.7u l=8u ng=10 as=7.691p ad=6.409p ps=49.32u pd=41.1u $ ten fingers, 25 uA, L = 8 um for A0
+XMLOADN X1N VBN VSS VSS sg13_lv_nmos w=37.7u l=8u ng=10 as=7.691p ad=6.409p ps=49.32u pd=41.1u $ ten fingers, 25 uA, L = 8 um for A0
 
 * CMFB share of the loads
-XMCMP X1P CMG VSS VSS sg13_lv_nmos w=8.75u l=4u ng=5 as=1.785p ad=1.785p ps=12.54u pd=12.54u $ 12 uA, 30% of the load
-XMCMN X1N CMG VSS VSS sg13_lv_nmos w=8.75u l=4u ng=5 as=1.785p ad=1.785p ps=12.54u pd=12.54u $ 12 uA, 30% of the load
+XMCMP X1P CMG VSS VSS sg13_lv_nmos w=12.25u l=4u ng=7 as=2.38p ad=2.38p ps=16.72u pd=16.72u $ seven CMO fingers, 17.5 uA with the mid-code DAC current
+XMCMN X1N CMG VSS VSS sg13_lv_nmos w=12.25u l=4u ng=7 as=2.38p ad=2.38p ps=16.72u pd=16.72u $ seven CMO fingers, 17.5 uA with the mid-code DAC current
 
 .ends herd_stage1
