@@ -11,8 +11,4 @@ XSTAGE1 VDD VSS INP INN X1P X1N VBP CMG VBN herd_stage1
 XSTAGE2 VDD VSS X1P X1N OUTP OUTN VBP herd_stage2
 XCMFB VDD VSS OUTP OUTN VOCM VBN CMO herd_cmfb
 
-* estimated wire loads
-XWIREP X1P VSS cparasitic c=10f
-XWIREN X1N VSS cparasitic c=10f
-
 .ends herd_ota

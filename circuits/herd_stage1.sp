@@ -27,14 +27,14 @@ XRRDEG3 rdeg2 rdeg3 VSS rppd w=2u l=5.15u
 XRRDEG4 rdeg3 RS VSS rppd w=2u l=5.15u
 XMRINP VBN INP RS RTAIL sg13_lv_pmos w=25.5u l=1.04u ng=1 as=8.67p ad=8.67p ps=51.68u pd=51.68u $ one finger of the pair
 XMRINN VBN INN RS RTAIL sg13_lv_pmos w=25.5u l=1.04u ng=1 as=8.67p ad=8.67p ps=51.68u pd=51.68u $ one finger of the pair
-XMVBN VBN VBN VSS VSS sg13_lv_nmos w=15.08u l=8u ng=4 as=3.845p ad=2.564p ps=24.66u pd=16.44u $ four load fingers at 2.5 uA
+XMVBN VBN VBN VSS VSS sg13_lv_nmos w=30.16u l=8u ng=8 as=6.409p ad=5.127p ps=41.1u pd=32.88u $ eight load fingers at 1.25 uA
 
 * fixed share of the loads
-XMLOADP X1P VBN VSS VSS sg13_lv_nmos w=37.7u l=8u ng=10 as=7.691p ad=6.409p ps=49.32u pd=41.1u $ ten fingers, 25 uA, L = 8 um for A0
-XMLOADN X1N VBN VSS VSS sg13_lv_nmos w=37.7u l=8u ng=10 as=7.691p ad=6.409p ps=49.32u pd=41.1u $ ten fingers, 25 uA, L = 8 um for A0
+XMLOADP X1P VBN VSS VSS sg13_lv_nmos w=113.1u l=8u ng=30 as=20.51p ad=19.23p ps=131.5u pd=123.3u $ 30 fingers, 37.5 uA, L = 8 um for A0, wide for X1 near 0.27 V
+XMLOADN X1N VBN VSS VSS sg13_lv_nmos w=113.1u l=8u ng=30 as=20.51p ad=19.23p ps=131.5u pd=123.3u $ 30 fingers, 37.5 uA, L = 8 um for A0, wide for X1 near 0.27 V
 
 * CMFB share of the loads
-XMCMP X1P CMG VSS VSS sg13_lv_nmos w=12.25u l=4u ng=7 as=2.38p ad=2.38p ps=16.72u pd=16.72u $ seven CMO fingers, 17.5 uA with the mid-code DAC current
-XMCMN X1N CMG VSS VSS sg13_lv_nmos w=12.25u l=4u ng=7 as=2.38p ad=2.38p ps=16.72u pd=16.72u $ seven CMO fingers, 17.5 uA with the mid-code DAC current
+XMCMP X1P CMG VSS VSS sg13_lv_nmos w=3.5u l=4u ng=2 as=0.595p ad=0.595p ps=4.18u pd=4.18u $ two CMO fingers, 5 uA with the mid-code DAC current
+XMCMN X1N CMG VSS VSS sg13_lv_nmos w=3.5u l=4u ng=2 as=0.595p ad=0.595p ps=4.18u pd=4.18u $ two CMO fingers, 5 uA with the mid-code DAC current
 
 .ends herd_stage1
