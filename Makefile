@@ -1,10 +1,11 @@
 # HERD build
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build sweeps sizing cosim system plots check signoff clean
+.PHONY: all deps build sweeps sizing cosim system plots layout rules layout-png check signoff clean
 
 all: deps build system
 
@@ -30,6 +31,22 @@ sizing: build/sweeps/.done
 # Verilator library of the trim SAR for d_cosim
 cosim:
 	bash logic/build.sh
+
+# OTA core layout from its netlists
+OTA_CIRCUITS := $(addprefix circuits/,herd_ota.sp herd_stage1.sp herd_stage2.sp herd_cmfb.sp)
+
+layout: build/layout/herd_ota.gds
+
+build/layout/herd_ota.gds: layout/herd_ota.py $(OTA_CIRCUITS)
+	$(LAYOUT_PYTHON) layout/herd_ota.py --circuits circuits --gds $@
+
+# own measurement of LU.b and the wide-metal spacing
+rules: build/layout/herd_ota.gds
+	$(LAYOUT_PYTHON) layout/check_rules.py $<
+
+# picture of the layout for the documents
+layout-png: build/layout/herd_ota.gds
+	$(LAYOUT_PYTHON) layout/plot_layout.py $< doc/herd_ota_layout.png
 
 # whole-IP system bench at the typical corner
 system: cosim
