@@ -530,7 +530,8 @@ def build(folder):
     # degeneration halves interdigitated, replica string and nulling resistors
     rdeg = [Resistor(dev(name), share=2) for name in ("XSTAGE1.XRDEGP", "XSTAGE1.XRDEGN")]
     resistors = [rdeg[0], rdeg[1], Resistor(dev("XSTAGE1.XRDEGN"), share=2), Resistor(dev("XSTAGE1.XRDEGP"), share=2)]
-    resistors.append(Resistor([dev("XSTAGE1.XRRDEG%d" % k) for k in range(1, 5)]))
+    string = sorted((name for name in devices if name.startswith("XSTAGE1.XRRDEG")), key=lambda name: int(re.sub(r"\D", "", name)))
+    resistors.append(Resistor([dev(name) for name in string]))
     resistors += [Resistor(dev("XSTAGE2.XRZP")), Resistor(dev("XSTAGE2.XRZN"))]
     rows.append(Row(resistors))
 
