@@ -31,8 +31,8 @@ WIRE = 0.39                                # signal width, as wide as a via pad 
 PITCH = 0.8                                # rail pitch in a channel
 CLEAR = 0.3                                # space kept between wires of different nets
 MARGIN = 1.2                               # channel edge to its outer rails
-LANE_PITCH = 1.2
 POWER_WIDTH = 1.0
+TRUNK_SPACE = 2.0                          # between long Metal5 trunks, to keep their coupling small
 
 
 def um(text):
@@ -157,6 +157,7 @@ class Mos:
     def __init__(self, device, fingers, dummy_of=None):
         self.device = device or dummy_of
         self.dummy = device is None
+        self.gate_down = False
         self.fingers = fingers
         self.kind = "pmos" if "pmos" in self.device["model"] else "nmos"
         self.finger = round(self.device["w"] / self.device["ng"], 4)
@@ -168,8 +169,10 @@ class Mos:
         if self.dummy:
             return set(), set()
         drain, gate, source, _ = self.device["nets"]
-        up = {drain, gate} | ({source} if source != tie else set())
-        return up, set()
+        up = {drain} | ({source} if source != tie else set())
+        if self.gate_down:
+            return up, {gate}
+        return up | {gate}, set()
 
     def draw(self, sheet, x, y, tap_y, tie, pins):
         h, length = self.finger, self.length
@@ -214,7 +217,7 @@ class Mos:
         for s in strips[::step] + [strips[-1]]:
             sheet.cut(0, s, gate_y, gate)
         sheet.wire("Metal2", strips[0], gate_y, strips[-1], gate_y, gate)
-        pins.append(Pin(gate, "Metal2", gate_y, strips[0], strips[-1], True))
+        pins.append(Pin(gate, "Metal2", gate_y, strips[0], strips[-1], not self.gate_down))
 
 
 class Tie:
@@ -242,7 +245,11 @@ class Tie:
 class Group:
     """Units of one kind over a shared tap, in their own well for PMOS."""
 
-    def __init__(self, kind, tie, units):
+    def __init__(self, kind, tie, units, gates_down=False):
+        # Send the gates of current sources to the channel below, where the tie rail shields
+        # them from the drain rails; a bias line beside a drain rail closes a common-mode loop.
+        for unit in units:
+            unit.gate_down = gates_down and not unit.dummy and unit.device["nets"][2] == tie
         # Put well ties at the ends and the middle of a tall PMOS group, to hold LU.a.
         if kind == "pmos" and max(u.finger for u in units) > 15:
             middle = len(units) // 2
@@ -252,10 +259,15 @@ class Group:
         self.height = TAP[kind] + TAP_GAP[kind] + max(u.height for u in units)
 
     def nets(self):
-        up = set()
+        up, down = set(), {self.tie}
         for unit in self.units:
-            up |= unit.nets(self.tie)[0]
-        return up, {self.tie}
+            a, b = unit.nets(self.tie)
+            up |= a
+            down |= b
+        return up, down
+
+    def ties(self):
+        return {self.tie}
 
     def draw(self, sheet, x, y0, pins):
         tap, gap = TAP[self.kind], TAP_GAP[self.kind]
@@ -301,6 +313,9 @@ class Resistor:
         self.first = first["nets"][0]
         self.second = self.devices[-1]["nets"][1]
 
+    def ties(self):
+        return set()
+
     def nets(self):
         if self.segments % 2:
             return {self.second}, {self.first}
@@ -336,6 +351,9 @@ class Capacitor:
         self.width = self.side + 1.2
         self.height = self.side + 4.7
 
+    def ties(self):
+        return set()
+
     def nets(self):
         return set(), set(self.device["nets"][:2])
 
@@ -343,6 +361,8 @@ class Capacitor:
         top_net, bottom_net = self.device["nets"][:2]
         cx, cy = x + 0.6, y0 + 4.1
         sheet.pcell("cmim", cx, cy, w="%gu" % self.side, l="%gu" % self.side)
+        # Keep other Metal5 0.6 um from the wide plate (M5.f), plus margin.
+        sheet.shapes["Metal5"].append((bottom_net, (cx - 1.0, cy - 1.0, cx + self.side + 1.0, cy + self.side + 1.0)))
 
         # top plate out through a TopMetal1 tab and a Metal5 island
         tab_x = cx + 1.3
@@ -370,6 +390,9 @@ class Row:
             up |= a
             down |= b
         return up, down
+
+    def ties(self):
+        return set().union(*(item.ties() for item in self.items))
 
     def draw(self, sheet, x, y0, pins):
         for item in self.items:
@@ -399,8 +422,8 @@ def stub(sheet, layer, net, x1, x2, y1, y2):
     return x
 
 
-def route(sheet, places, channels, left_edge):
-    """Rails in every channel, stubs from every pin, and Metal5 lanes between channels.
+def route(sheet, places, channels):
+    """Rails in every channel, stubs from every pin, and Metal5 trunks between channels.
 
     A channel has an upper half for the pins that come down from the row above and a lower
     half for those that go up from the row below, so that the two sets of stubs never cross.
@@ -423,30 +446,47 @@ def route(sheet, places, channels, left_edge):
     rails_of = {}
     for key in spans:
         rails_of.setdefault(key[2], []).append(key)
-    lanes = [net for net in PORTS if net in rails_of]
-    lanes += sorted(net for net in rails_of if net not in lanes and len(rails_of[net]) > 1)
-    lane_x = {}
-    x = left_edge - 2.0
-    for net in lanes:
+    xs = [x for low, high in spans.values() for x in (low, high)]
+    left, right = min(xs), max(xs)
+
+    # a Metal5 trunk near the middle of each net's stubs joins its rails
+    trunks = {}
+    for net in sorted(rails_of, key=lambda net: (net not in ("VDD", "VSS"), net)):
+        keys = rails_of[net]
+        if len(keys) < 2:
+            continue
         width = POWER_WIDTH if net in ("VDD", "VSS") else WIRE
-        x -= width / 2
-        lane_x[net] = x
-        x -= width / 2 + LANE_PITCH - WIRE
+        ys = [rails[key] for key in keys]
+        centres = sorted((spans[key][0] + spans[key][1]) / 2 for key in keys)
+        start = centres[len(centres) // 2]
+        candidates = sorted((left + 0.1 * k for k in range(int((right - left) / 0.1) + 1)), key=lambda x: abs(x - start))
+        for x in candidates:
+            box = (x - width / 2, min(ys) - 0.2, x + width / 2, max(ys) + 0.2)
+            if not sheet.clash("Metal5", net, box, TRUNK_SPACE):
+                break
+        else:
+            raise RuntimeError("no room for a Metal5 trunk of %s" % net)
+        trunks[net] = x
+        sheet.wire("Metal5", x, min(ys), x, max(ys), net, width)
+        for key in keys:
+            low, high = spans[key]
+            spans[key] = (min(low, x), max(high, x))
+            sheet.cut(3, x, rails[key], net)
 
     for key, (low, high) in spans.items():
-        y, net = rails[key], key[2]
-        if net in lane_x:
-            low = lane_x[net]
-            sheet.cut(3, low, y, net)
-        sheet.wire("Metal4", low, y, high, y, net)
+        sheet.wire("Metal4", low, rails[key], high, rails[key], key[2])
 
-    for net, x in lane_x.items():
-        ys = [rails[key] for key in rails_of[net]]
-        width = POWER_WIDTH if net in ("VDD", "VSS") else WIRE
-        sheet.wire("Metal5", x, min(ys), x, max(ys), net, width)
-        if net in PORTS:
-            sheet.label(net, "Metal5", x, (min(ys) + max(ys)) / 2)
-    return lane_x
+    # label every port on its trunk, or on its one rail
+    for net in PORTS:
+        if net in trunks:
+            ys = [rails[key] for key in rails_of[net]]
+            sheet.label(net, "Metal5", trunks[net], (min(ys) + max(ys)) / 2)
+        elif net in rails_of:
+            key = rails_of[net][0]
+            sheet.label(net, "Metal4", sum(spans[key]) / 2, rails[key])
+        else:
+            raise RuntimeError("port %s reaches no rail" % net)
+    return trunks
 
 
 # Floorplan
@@ -495,14 +535,17 @@ def build(folder):
 
     rows = []
 
-    # stage-1 loads and the VBN mirrors, interleaved over five rows
-    loads = interleave(split(dev("XSTAGE1.XMLOADP"), 2), split(dev("XSTAGE1.XMLOADN"), 2))
+    # stage-1 loads in P, N, N, P rows with the VBN mirrors in their middles
+    # Each row holds one side only, so that X1P and X1N never share a channel and their rails stay short.
+    positive = split(dev("XSTAGE1.XMLOADP"), 2)
+    negative = split(dev("XSTAGE1.XMLOADN"), 2)
     mirrors = split(dev("XSTAGE1.XMVBN"), 2) + split(dev("XCMFB.XMCBN"), 2)
-    middle = len(loads) // 2
-    sequence = loads[:middle] + mirrors + loads[middle:]
-    per_row = -(-len(sequence) // 5)
-    for k in range(0, len(sequence), per_row):
-        rows.append(Row([Group("nmos", "VSS", padded(sequence[k:k + per_row]))]))
+    half_p, half_n = (len(positive) + 1) // 2, (len(negative) + 1) // 2
+    sides = [positive[:half_p], negative[:half_n], negative[half_n:], positive[half_p:]]
+    for k, units in enumerate(sides):
+        middle = mirrors[k::len(sides)]
+        cut = len(units) // 2
+        rows.append(Row([Group("nmos", "VSS", padded(units[:cut] + middle + units[cut:]), gates_down=True)]))
 
     # stage-2 drivers and the small NMOS of the CM loop
     drivers = centroid(split(dev("XSTAGE2.XMDRVP"), 2), split(dev("XSTAGE2.XMDRVN"), 2))
@@ -512,28 +555,28 @@ def build(folder):
     rows.append(Row([Group("nmos", "VSS", padded(drivers)), Group("nmos", "VSS", padded(small))], gap=GROUP_GAP["nmos"]))
 
     # PMOS current sources on VBP and VBC
-    rows.append(Row([Group("pmos", "VDD", padded(interleave(split(dev("XSTAGE2.XMLOADP"), 6), split(dev("XSTAGE2.XMLOADN"), 6))))]))
+    rows.append(Row([Group("pmos", "VDD", padded(interleave(split(dev("XSTAGE2.XMLOADP"), 6), split(dev("XSTAGE2.XMLOADN"), 6))), gates_down=True)]))
     sources = split(dev("XSTAGE1.XMTAIL"), 4) + split(dev("XSTAGE1.XMRTAIL"), 4)
     sources += split(dev("XCMFB.XMCBP"), 4) + split(dev("XCMFB.XMTAIL"), 4)
-    rows.append(Row([Group("pmos", "VDD", padded(sources))]))
+    rows.append(Row([Group("pmos", "VDD", padded(sources), gates_down=True)]))
 
     # input pair, replica pair and CMFB pair, each in its own well
     pair = centroid(split(dev("XSTAGE1.XMINP"), 2), split(dev("XSTAGE1.XMINN"), 2))
     replica = [Mos(dev("XSTAGE1.XMRINP"), dev("XSTAGE1.XMRINP")["ng"]), Mos(dev("XSTAGE1.XMRINN"), dev("XSTAGE1.XMRINN")["ng"])]
     sense = centroid(split(dev("XCMFB.XMSEN"), 1), split(dev("XCMFB.XMREF"), 1))
-    rows.append(Row([
+    pairs = Row([
         Group("pmos", bulk("XSTAGE1.XMINP"), padded(pair)),
         Group("pmos", bulk("XSTAGE1.XMRINP"), padded(replica)),
         Group("pmos", bulk("XCMFB.XMSEN"), padded(sense)),
-    ], gap=GROUP_GAP["pmos"]))
+    ], gap=GROUP_GAP["pmos"])
 
-    # degeneration halves interdigitated, replica string and nulling resistors
+    # degeneration halves interdigitated, replica string and nulling resistors beside the pairs
     rdeg = [Resistor(dev(name), share=2) for name in ("XSTAGE1.XRDEGP", "XSTAGE1.XRDEGN")]
     resistors = [rdeg[0], rdeg[1], Resistor(dev("XSTAGE1.XRDEGN"), share=2), Resistor(dev("XSTAGE1.XRDEGP"), share=2)]
     string = sorted((name for name in devices if name.startswith("XSTAGE1.XRRDEG")), key=lambda name: int(re.sub(r"\D", "", name)))
     resistors.append(Resistor([dev(name) for name in string]))
     resistors += [Resistor(dev("XSTAGE2.XRZP")), Resistor(dev("XSTAGE2.XRZN"))]
-    rows.append(Row(resistors))
+    rows.append(Row([pairs, Row(resistors)], gap=GROUP_GAP["pmos"]))
 
     # sense and reference dividers, alternating
     dividers = []
@@ -550,7 +593,8 @@ def build(folder):
     # channels between the rows, with rails for the nets that meet there
     channel_nets = []
     for k in range(len(rows) + 1):
-        upper = sorted(rows[k].nets()[1]) if k < len(rows) else []
+        # tie rails lowest in the upper half, as a shield between the two halves
+        upper = sorted(rows[k].nets()[1], key=lambda net: (net not in rows[k].ties(), net)) if k < len(rows) else []
         lower = sorted(rows[k - 1].nets()[0]) if k > 0 else []
         channel_nets.append((upper, lower))
 
@@ -567,7 +611,7 @@ def build(folder):
         places.append((k + 1, pins))
         y += row.height
     channels.append((y,) + channel_nets[-1])
-    route(sheet, places, channels, 0.0)
+    route(sheet, places, channels)
     print("layout: %d rows, %.1f um by %.1f um" % (len(rows), sheet.top.bbox().width() / 1000, sheet.top.bbox().height() / 1000))
     return sheet, devices
 
