@@ -3,40 +3,69 @@
 .subckt herd_cmfb VDD VSS OUTP OUTN VOCM VBN CMO
 
 * output sense divider, ratio 1/2
-XRSENP OUTP SENSE VSS rhigh w=0.5u l=540u $ 1.76 MOhm
-XRSENN OUTN SENSE VSS rhigh w=0.5u l=540u $ 1.76 MOhm
-XRSENA SENSE VSS VSS rhigh w=0.5u l=540u $ 1.76 MOhm
-XRSENB SENSE VSS VSS rhigh w=0.5u l=540u $ 1.76 MOhm
+* The divider is a lag network. Its 1/2 resistive ratio gives the loop its DC gain, and the
+* capacitive ratio of 1/15 sets the crossover near 5 MHz. The zero at Rtop x Ctop (0.7 MHz)
+* is the closed loop's slow pole, so keep Rtop x Ctop short for start-up.
+XRSENP1 OUTP senp1 VSS rhigh w=0.5u l=92u $ four 0.3 MOhm segments, 1.2 MOhm, zero at 0.74 MHz with the top caps
+XRSENP2 senp1 senp2 VSS rhigh w=0.5u l=92u
+XRSENP3 senp2 senp3 VSS rhigh w=0.5u l=92u
+XRSENP4 senp3 SENSE VSS rhigh w=0.5u l=92u
+XRSENN1 OUTN senn1 VSS rhigh w=0.5u l=92u $ four 0.3 MOhm segments, 1.2 MOhm
+XRSENN2 senn1 senn2 VSS rhigh w=0.5u l=92u
+XRSENN3 senn2 senn3 VSS rhigh w=0.5u l=92u
+XRSENN4 senn3 SENSE VSS rhigh w=0.5u l=92u
+XRSENA1 SENSE sena1 VSS rhigh w=0.5u l=92u $ four 0.3 MOhm segments, 1.2 MOhm
+XRSENA2 sena1 sena2 VSS rhigh w=0.5u l=92u
+XRSENA3 sena2 sena3 VSS rhigh w=0.5u l=92u
+XRSENA4 sena3 VSS VSS rhigh w=0.5u l=92u
+XRSENB1 SENSE senb1 VSS rhigh w=0.5u l=92u $ four 0.3 MOhm segments, 1.2 MOhm
+XRSENB2 senb1 senb2 VSS rhigh w=0.5u l=92u
+XRSENB3 senb2 senb3 VSS rhigh w=0.5u l=92u
+XRSENB4 senb3 VSS VSS rhigh w=0.5u l=92u
 XCSENP OUTP SENSE cap_cmim w=11u l=11u $ 180 fF
 XCSENN OUTN SENSE cap_cmim w=11u l=11u $ 180 fF
-XCSENA SENSE VSS cap_cmim w=27.7u l=27.7u $ 1.15 pF
-XCSENB SENSE VSS cap_cmim w=27.7u l=27.7u $ 1.15 pF
+XCSENA SENSE VSS cap_cmim w=40.8u l=40.8u $ 2.5 pF, DC to HF gain ratio 7.5
+XCSENB SENSE VSS cap_cmim w=40.8u l=40.8u $ 2.5 pF
 
 * reference divider, same ratio
-XRREFP VOCM REF VSS rhigh w=0.5u l=540u $ 1.76 MOhm
-XRREFN VOCM REF VSS rhigh w=0.5u l=540u $ 1.76 MOhm
-XRREFA REF VSS VSS rhigh w=0.5u l=540u $ 1.76 MOhm
-XRREFB REF VSS VSS rhigh w=0.5u l=540u $ 1.76 MOhm
+XRREFP1 VOCM refp1 VSS rhigh w=0.5u l=92u $ four 0.3 MOhm segments, 1.2 MOhm
+XRREFP2 refp1 refp2 VSS rhigh w=0.5u l=92u
+XRREFP3 refp2 refp3 VSS rhigh w=0.5u l=92u
+XRREFP4 refp3 REF VSS rhigh w=0.5u l=92u
+XRREFN1 VOCM refn1 VSS rhigh w=0.5u l=92u $ four 0.3 MOhm segments, 1.2 MOhm
+XRREFN2 refn1 refn2 VSS rhigh w=0.5u l=92u
+XRREFN3 refn2 refn3 VSS rhigh w=0.5u l=92u
+XRREFN4 refn3 REF VSS rhigh w=0.5u l=92u
+XRREFA1 REF refa1 VSS rhigh w=0.5u l=92u $ four 0.3 MOhm segments, 1.2 MOhm
+XRREFA2 refa1 refa2 VSS rhigh w=0.5u l=92u
+XRREFA3 refa2 refa3 VSS rhigh w=0.5u l=92u
+XRREFA4 refa3 VSS VSS rhigh w=0.5u l=92u
+XRREFB1 REF refb1 VSS rhigh w=0.5u l=92u $ four 0.3 MOhm segments, 1.2 MOhm
+XRREFB2 refb1 refb2 VSS rhigh w=0.5u l=92u
+XRREFB3 refb2 refb3 VSS rhigh w=0.5u l=92u
+XRREFB4 refb3 VSS VSS rhigh w=0.5u l=92u
 XCREFP VOCM REF cap_cmim w=11u l=11u $ 180 fF
 XCREFN VOCM REF cap_cmim w=11u l=11u $ 180 fF
-XCREFA REF VSS cap_cmim w=27.7u l=27.7u $ 1.15 pF
-XCREFB REF VSS cap_cmim w=27.7u l=27.7u $ 1.15 pF
+XCREFA REF VSS cap_cmim w=40.8u l=40.8u $ 2.5 pF, same response as the sense side for VOCM steps
+XCREFB REF VSS cap_cmim w=40.8u l=40.8u $ 2.5 pF
 
 * tail bias from the replica
 XMCBN VBC VBN VSS VSS sg13_lv_nmos w=30.16u l=8u ng=8 as=6.409p ad=5.127p ps=41.1u pd=32.88u $ eight load fingers, 10 uA
-XMCBP VBC VBC VDD VDD sg13_lv_pmos w=8u l=1.04u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u $ four tail units
+XMCBP VBC VBC VDD VDD sg13_lv_pmos w=8u l=2.08u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u $ four tail units, 2.08 um for matching
 
 * PMOS comparison pair
-XMTAIL CTAIL VBC VDD VDD sg13_lv_pmos w=24u l=1.04u ng=12 as=4.76p ad=4.08p ps=32.76u pd=28.08u $ 12 tail units, 30 uA
-XMSEN CMO SENSE CTAIL CTAIL sg13_lv_pmos w=24u l=2.08u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u $ gm/Id 15, small gate on the divider
-XMREF DUMP REF CTAIL CTAIL sg13_lv_pmos w=24u l=2.08u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u $ gm/Id 15, small gate on the divider
+XMTAIL CTAIL VBC VDD VDD sg13_lv_pmos w=24u l=2.08u ng=12 as=4.76p ad=4.08p ps=32.76u pd=28.08u $ 12 tail units, 32 uA, 0.29 V Vds at slow
+XMSEN CMO SENSE CTAIL CTAIL sg13_lv_pmos w=48u l=1.04u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u $ gm/Id 17, 0.27 mS
+XMREF DUMP REF CTAIL CTAIL sg13_lv_pmos w=48u l=1.04u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u $ gm/Id 17, 0.27 mS
 
 * diode outputs
-* Half of the reference side's current is taken from the CMO diode, so its 10 uA moves by 1.5
-* times the sense side's change and the share devices copy it 1.5 times. The DC gain to the
-* loads is 3.75 times a plain diode's, and the capacitive sense divider takes it back above 0.5 MHz.
-XMCMO CMO CMO VSS VSS sg13_lv_nmos w=3.5u l=4u ng=2 as=0.595p ad=0.595p ps=4.18u pd=4.18u $ two dump fingers, 5 uA
-XMCX CMO DUMP VSS VSS sg13_lv_nmos w=7u l=4u ng=4 as=1.785p ad=1.19p ps=12.54u pd=8.36u $ two thirds of the dump diode
-XMDUMP DUMP DUMP VSS VSS sg13_lv_nmos w=10.5u l=4u ng=6 as=2.38p ad=1.785p ps=16.72u pd=12.54u $ six fingers at 2.5 uA
+* XMCX takes 6/7 of the reference side's current out of the CMO diode, which is left with
+* 1/7 of it (2.3 uA). A change at the sense input moves the CMO current by 1 + 6/7 times the
+* sense side's change, and the two-finger shares copy it twice. The transconductance into X1
+* is 3.7 times the pair's, so that mismatch at X1 costs little output common mode.
+* All three devices run 2.3 uA per finger, so CMO and DUMP sit at one voltage.
+XMCMO CMO CMO VSS VSS sg13_lv_nmos w=1.75u l=1.04u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u $ one finger, 2.3 uA, short for a high CMG pole
+XMCX CMO DUMP VSS VSS sg13_lv_nmos w=21u l=2.08u ng=6 as=4.76p ad=3.57p ps=30.72u pd=23.04u $ six of the seven dump fingers, 2.08 um for ratio matching
+XMDUMP DUMP DUMP VSS VSS sg13_lv_nmos w=24.5u l=2.08u ng=7 as=4.76p ad=4.76p ps=30.72u pd=30.72u $ seven fingers at 2.3 uA
 
 .ends herd_cmfb

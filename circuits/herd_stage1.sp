@@ -14,27 +14,25 @@ XMINP X1P INP SP TAIL sg13_lv_pmos w=204u l=1.04u ng=8 as=43.35p ad=34.68p ps=25
 XMINN X1N INN SN TAIL sg13_lv_pmos w=204u l=1.04u ng=8 as=43.35p ad=34.68p ps=258.4u pd=206.7u $ gm/Id 19 for gm1 0.71 mS at 37 uA, 8 Lmin for output resistance
 
 * replica of the input stage
-* An eighth-scale copy of the tail, Rdeg and pair, with its gates on the summing nodes, sets
+* A quarter-scale copy of the tail, Rdeg and pair, with its gates on the summing nodes, sets
 * the load bias. The loads and the CMFB tail then follow the tail over process and temperature,
 * and also when the summing-node common mode moves the tail's drain, which cancels the positive
 * common-mode loop that the tail's output conductance closes through Rf.
 * Keep the replica's finger widths equal to the main devices': the kit's sg13_lv_pmos model
 * gives a 20.4 um finger 2.5 times the current density of a 25.5 um finger at the same bias.
-XMRTAIL RTAIL VBP VDD VDD sg13_lv_pmos w=8u l=1.04u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u $ 4 VBP units, 10 uA, an eighth of the tail
-XRRDEG1 RTAIL rdeg1 VSS rppd w=2u l=5.15u $ four Rdeg units in series, same drop as Rdeg
-XRRDEG2 rdeg1 rdeg2 VSS rppd w=2u l=5.15u
-XRRDEG3 rdeg2 rdeg3 VSS rppd w=2u l=5.15u
-XRRDEG4 rdeg3 RS VSS rppd w=2u l=5.15u
-XMRINP VBN INP RS RTAIL sg13_lv_pmos w=25.5u l=1.04u ng=1 as=8.67p ad=8.67p ps=51.68u pd=51.68u $ one finger of the pair
-XMRINN VBN INN RS RTAIL sg13_lv_pmos w=25.5u l=1.04u ng=1 as=8.67p ad=8.67p ps=51.68u pd=51.68u $ one finger of the pair
-XMVBN VBN VBN VSS VSS sg13_lv_nmos w=30.16u l=8u ng=8 as=6.409p ad=5.127p ps=41.1u pd=32.88u $ eight load fingers at 1.25 uA
+XMRTAIL RTAIL VBP VDD VDD sg13_lv_pmos w=16u l=1.04u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u $ 8 VBP units, 20 uA, a quarter of the tail
+XRRDEG1 RTAIL rdeg1 VSS rppd w=2u l=5.15u $ two Rdeg units in series, same drop as Rdeg
+XRRDEG2 rdeg1 RS VSS rppd w=2u l=5.15u
+XMRINP VBN INP RS RTAIL sg13_lv_pmos w=51u l=1.04u ng=2 as=17.34p ad=8.67p ps=103.4u pd=51.68u $ two fingers of the pair
+XMRINN VBN INN RS RTAIL sg13_lv_pmos w=51u l=1.04u ng=2 as=17.34p ad=8.67p ps=103.4u pd=51.68u $ two fingers of the pair
+XMVBN VBN VBN VSS VSS sg13_lv_nmos w=60.32u l=8u ng=16 as=11.54p ad=10.25p ps=73.98u pd=65.76u $ 16 load fingers at 1.25 uA
 
 * fixed share of the loads
 XMLOADP X1P VBN VSS VSS sg13_lv_nmos w=113.1u l=8u ng=30 as=20.51p ad=19.23p ps=131.5u pd=123.3u $ 30 fingers, 37.5 uA, L = 8 um for A0, wide for X1 near 0.27 V
 XMLOADN X1N VBN VSS VSS sg13_lv_nmos w=113.1u l=8u ng=30 as=20.51p ad=19.23p ps=131.5u pd=123.3u $ 30 fingers, 37.5 uA, L = 8 um for A0, wide for X1 near 0.27 V
 
 * CMFB share of the loads
-XMCMP X1P CMG VSS VSS sg13_lv_nmos w=3.5u l=4u ng=2 as=0.595p ad=0.595p ps=4.18u pd=4.18u $ two CMO fingers, 5 uA with the mid-code DAC current
-XMCMN X1N CMG VSS VSS sg13_lv_nmos w=3.5u l=4u ng=2 as=0.595p ad=0.595p ps=4.18u pd=4.18u $ two CMO fingers, 5 uA with the mid-code DAC current
+XMCMP X1P CMG VSS VSS sg13_lv_nmos w=3.5u l=1.04u ng=2 as=1.19p ad=0.595p ps=8.36u pd=4.18u $ two CMO fingers, 4.6 uA with the mid-code DAC current
+XMCMN X1N CMG VSS VSS sg13_lv_nmos w=3.5u l=1.04u ng=2 as=1.19p ad=0.595p ps=8.36u pd=4.18u $ two CMO fingers, 4.6 uA with the mid-code DAC current
 
 .ends herd_stage1

@@ -13,7 +13,7 @@ XMLOADN OUTN VBP VDD VDD sg13_lv_pmos w=120u l=1.04u ng=60 as=21.08p ad=20.4p ps
 * Miller capacitors with nulling resistors
 XRZP X1P ZP VSS rppd w=2u l=20u $ 2.6 kOhm, zero above the output pole
 XRZN X1N ZN VSS rppd w=2u l=20u $ 2.6 kOhm, zero above the output pole
-XCCP ZP OUTP cap_cmim w=20u l=20u $ 0.6 pF, 130 MHz unity-gain frequency
-XCCN ZN OUTN cap_cmim w=20u l=20u $ 0.6 pF, 130 MHz unity-gain frequency
+XCCP ZP OUTP cap_cmim w=21.6u l=21.6u $ 0.7 pF, 13 MHz loop crossover with 58 degrees at fast
+XCCN ZN OUTN cap_cmim w=21.6u l=21.6u $ 0.7 pF, 13 MHz loop crossover with 58 degrees at fast
 
 .ends herd_stage2

@@ -86,6 +86,11 @@ def snap(value):
     return int(round(value * 200)) * 5
 
 
+def grid(value):
+    """A centre on the 10 nm grid, so that a via or wire drawn around it keeps its exact width."""
+    return round(value * 100) / 100
+
+
 def overlaps(a, b, space):
     return a[0] < b[2] + space and b[0] < a[2] + space and a[1] < b[3] + space and b[1] < a[3] + space
 
@@ -119,6 +124,7 @@ class Sheet:
 
     def cut(self, level, x, y, net=None):
         """One via between METAL[level] and METAL[level + 1], with its landing pads."""
+        x, y = grid(x), grid(y)
         if CUT[level] == "TopVia1":
             self.box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
             self.box("Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31, net)
@@ -130,6 +136,7 @@ class Sheet:
             self.box(METAL[metal], x - half, y - half, x + half, y + half, net)
 
     def wire(self, layer, x1, y1, x2, y2, net, width=WIRE):
+        x1, y1, x2, y2 = grid(x1), grid(y1), grid(x2), grid(y2)
         half = width / 2
         x1, x2 = sorted((x1, x2))
         y1, y2 = sorted((y1, y2))
@@ -447,7 +454,8 @@ def route(sheet, places, channels):
     for key in spans:
         rails_of.setdefault(key[2], []).append(key)
     xs = [x for low, high in spans.values() for x in (low, high)]
-    left, right = min(xs), max(xs)
+    left, right = min(xs) - 20.0, max(xs) + 20.0
+    placed = []
 
     # a Metal5 trunk near the middle of each net's stubs joins its rails
     trunks = {}
@@ -462,7 +470,10 @@ def route(sheet, places, channels):
         candidates = sorted((left + 0.1 * k for k in range(int((right - left) / 0.1) + 1)), key=lambda x: abs(x - start))
         for x in candidates:
             box = (x - width / 2, min(ys) - 0.2, x + width / 2, max(ys) + 0.2)
-            if not sheet.clash("Metal5", net, box, TRUNK_SPACE):
+            if sheet.clash("Metal5", net, box):
+                continue
+            if not any(overlaps(box, other, TRUNK_SPACE) for other in placed):
+                placed.append(box)
                 break
         else:
             raise RuntimeError("no room for a Metal5 trunk of %s" % net)
@@ -573,22 +584,29 @@ def build(folder):
     # degeneration halves interdigitated, replica string and nulling resistors beside the pairs
     rdeg = [Resistor(dev(name), share=2) for name in ("XSTAGE1.XRDEGP", "XSTAGE1.XRDEGN")]
     resistors = [rdeg[0], rdeg[1], Resistor(dev("XSTAGE1.XRDEGN"), share=2), Resistor(dev("XSTAGE1.XRDEGP"), share=2)]
-    string = sorted((name for name in devices if name.startswith("XSTAGE1.XRRDEG")), key=lambda name: int(re.sub(r"\D", "", name)))
-    resistors.append(Resistor([dev(name) for name in string]))
+    replica_string = sorted((name for name in devices if name.startswith("XSTAGE1.XRRDEG")), key=lambda name: int(re.sub(r"\D", "", name)))
+    resistors.append(Resistor([dev(name) for name in replica_string]))
     resistors += [Resistor(dev("XSTAGE2.XRZP")), Resistor(dev("XSTAGE2.XRZN"))]
     rows.append(Row([pairs, Row(resistors)], gap=GROUP_GAP["pmos"]))
 
-    # sense and reference dividers, alternating
+    # sense and reference dividers, alternating, each arm a series string of segments about 45 um long
+    def string(prefix):
+        names = [name for name in devices if re.fullmatch(re.escape(prefix) + r"\d*", name)]
+        return [dev(name) for name in sorted(names, key=lambda name: int(re.sub(r"\D", "", name[len(prefix):]) or 0))]
+
     dividers = []
     for side in ("P", "N", "A", "B"):
-        for name in ("XCMFB.XRSEN" + side, "XCMFB.XRREF" + side):
-            device = dev(name)
-            dividers.append(Resistor(device, segments=2 * max(1, round(device["l"] / 90))))
+        for prefix in ("XCMFB.XRSEN" + side, "XCMFB.XRREF" + side):
+            arm = string(prefix)
+            segments = max(1, round(arm[0]["l"] / 45))
+            if (segments * len(arm)) % 2:
+                segments += 1
+            dividers.append(Resistor(arm, segments=segments))
     rows.append(Row(dividers))
 
-    # MIM capacitors, large ones first
-    rows.append(Row([Capacitor(dev("XCMFB.XC%s%s" % (kind, side))) for kind in ("SEN", "REF") for side in "AB"], gap=4.0))
-    rows.append(Row([Capacitor(dev(name)) for name in ("XSTAGE2.XCCP", "XCMFB.XCSENP", "XCMFB.XCREFP", "XCMFB.XCREFN", "XCMFB.XCSENN", "XSTAGE2.XCCN")], gap=4.0))
+    # MIM capacitors, the small ones first so that fewer trunks pass the row of large ones
+    rows.append(Row([Capacitor(dev(name)) for name in ("XSTAGE2.XCCP", "XCMFB.XCSENP", "XCMFB.XCREFP", "XCMFB.XCREFN", "XCMFB.XCSENN", "XSTAGE2.XCCN")], gap=5.0))
+    rows.append(Row([Capacitor(dev("XCMFB.XC%s%s" % (kind, side))) for kind in ("SEN", "REF") for side in "AB"], gap=5.0))
 
     # channels between the rows, with rails for the nets that meet there
     channel_nets = []
