@@ -211,6 +211,13 @@ class Mos:
             for s in sources:
                 sheet.box("Metal1", s - 0.08, tap_y + 0.3, s + 0.08, y + 0.2)
             tracks = [(drain, drains, y + 0.5 * h)]
+            if self.gate_down:
+                # Run a tie track between the drain track and the gate line, since their coupling
+                # otherwise moves the bias line with the drain (18 fF on each stage-2 output).
+                tracks = [(drain, drains, y + 0.3 * h)]
+                for s in sources:
+                    sheet.cut(0, s, y + 0.65 * h, tie)
+                sheet.wire("Metal2", strips[0], y + 0.65 * h, strips[-1], y + 0.65 * h, tie)
         else:
             tracks = [(source, sources, y + 0.3 * h), (drain, drains, y + 0.7 * h)]
         for net, where, track_y in tracks:
@@ -219,12 +226,15 @@ class Mos:
             sheet.wire("Metal2", strips[0], track_y, strips[-1], track_y, net)
             pins.append(Pin(net, "Metal2", track_y, strips[0], strips[-1], True))
 
-        # gate line over the bar
+        # gate line over the bar, left out where a Metal2 line would couple to the drain track
+        if self.gate_down:
+            pins.append(Pin(gate, "Metal1", gate_y, strips[0] + 0.1, strips[-1] - 0.1, False))
+            return
         step = max(1, int(len(strips) / 3))
         for s in strips[::step] + [strips[-1]]:
             sheet.cut(0, s, gate_y, gate)
         sheet.wire("Metal2", strips[0], gate_y, strips[-1], gate_y, gate)
-        pins.append(Pin(gate, "Metal2", gate_y, strips[0], strips[-1], not self.gate_down))
+        pins.append(Pin(gate, "Metal2", gate_y, strips[0], strips[-1], True))
 
 
 class Tie:
@@ -409,7 +419,7 @@ class Row:
 
 # Routing
 
-def stub(sheet, layer, net, x1, x2, y1, y2):
+def stub(sheet, layer, net, x1, x2, y1, y2, start="Metal2"):
     """A vertical wire from a pin at y1 to a rail at y2, at the first x in range that clashes with nothing."""
     low, high = sorted((y1, y2))
     candidates = [x1 + k * 0.05 for k in range(int((x2 - x1) / 0.05) + 1)] or [x1]
@@ -421,6 +431,8 @@ def stub(sheet, layer, net, x1, x2, y1, y2):
     else:
         raise RuntimeError("no room for a %s stub of %s at y %.2f" % (layer, net, y1))
     sheet.wire(layer, x, low, x, high, net)
+    if start == "Metal1":
+        sheet.cut(0, x, y1, net)
     if layer == "Metal3":
         sheet.cut(1, x, y1, net)
         sheet.cut(2, x, y2, net)
@@ -445,8 +457,8 @@ def route(sheet, places, channels):
     for above, pins in places:
         for pin in pins:
             key = (above, "lower", pin.net) if pin.up else (above - 1, "upper", pin.net)
-            layer = "Metal3" if pin.layer == "Metal2" else "Metal5"
-            x = stub(sheet, layer, pin.net, pin.x1, pin.x2, pin.y, rails[key])
+            layer = "Metal5" if pin.layer == "Metal5" else "Metal3"
+            x = stub(sheet, layer, pin.net, pin.x1, pin.x2, pin.y, rails[key], pin.layer)
             low, high = spans.get(key, (x, x))
             spans[key] = (min(low, x), max(high, x))
 
