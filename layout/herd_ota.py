@@ -32,7 +32,7 @@ PITCH = 0.8                                # rail pitch in a channel
 CLEAR = 0.3                                # space kept between wires of different nets
 MARGIN = 1.2                               # channel edge to its outer rails
 POWER_WIDTH = 1.0
-TRUNK_SPACE = 2.0                          # between long Metal5 trunks, to keep their coupling small
+TRUNK_SPACE = 4.0                          # between long Metal5 trunks, to keep their coupling small
 
 
 def um(text):
@@ -424,9 +424,11 @@ def stub(sheet, layer, net, x1, x2, y1, y2, start="Metal2"):
     low, high = sorted((y1, y2))
     candidates = [x1 + k * 0.05 for k in range(int((x2 - x1) / 0.05) + 1)] or [x1]
     candidates.sort(key=lambda value: abs(value - (x1 + x2) / 2))
-    for x in candidates:
-        box = (x - 0.195, low - 0.195, x + 0.195, high + 0.195)
-        if not sheet.clash(layer, net, box):
+    # keep 1 um from other nets where the pin leaves room, to cut the coupling of long stubs
+    for space in (1.0, CLEAR):
+        free = [x for x in candidates if not sheet.clash(layer, net, (x - 0.195, low - 0.195, x + 0.195, high + 0.195), space)]
+        if free:
+            x = free[0]
             break
     else:
         raise RuntimeError("no room for a %s stub of %s at y %.2f" % (layer, net, y1))
