@@ -49,6 +49,16 @@ XCREFN VOCM REF cap_cmim w=11u l=11u $ 180 fF
 XCREFA REF VSS cap_cmim w=40.8u l=40.8u $ 2.5 pF, same response as the sense side for VOCM steps
 XCREFB REF VSS cap_cmim w=40.8u l=40.8u $ 2.5 pF
 
+* start-up clamps
+* Outputs held near VDD at power-up leave the sense divider charged far above REF, and the
+* loop would hold the outputs at ground until it discharges. The clamps drain SENSE into the
+* low outputs instead. They are off in operation (SENSE stays 0.1 V below the lowest output),
+* and the matched pair on REF cancels their leakage at 95 C.
+XMSUP SENSE SENSE OUTP VSS sg13_lv_nmos w=2u l=1.04u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ conducts above 0.4 V
+XMSUN SENSE SENSE OUTN VSS sg13_lv_nmos w=2u l=1.04u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ conducts above 0.4 V
+XMSUA REF REF VOCM VSS sg13_lv_nmos w=2u l=1.04u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ leakage match
+XMSUB REF REF VOCM VSS sg13_lv_nmos w=2u l=1.04u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ leakage match
+
 * tail bias from the replica
 XMCBN VBC VBN VSS VSS sg13_lv_nmos w=30.16u l=8u ng=8 as=6.409p ad=5.127p ps=41.1u pd=32.88u $ eight load fingers, 10 uA
 XMCBP VBC VBC VDD VDD sg13_lv_pmos w=8u l=2.08u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u $ four tail units, 2.08 um for matching

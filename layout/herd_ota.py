@@ -577,6 +577,13 @@ def build(folder):
     small = []
     for name in ("XSTAGE1.XMCMP", "XSTAGE1.XMCMN", "XCMFB.XMCMO", "XCMFB.XMCX", "XCMFB.XMDUMP"):
         small += split(dev(name), 2)
+
+    # any other NMOS, such as the start-up clamps, joins the small ones
+    placed = {"XSTAGE1.XMLOADP", "XSTAGE1.XMLOADN", "XSTAGE1.XMVBN", "XCMFB.XMCBN", "XSTAGE2.XMDRVP", "XSTAGE2.XMDRVN",
+              "XSTAGE1.XMCMP", "XSTAGE1.XMCMN", "XCMFB.XMCMO", "XCMFB.XMCX", "XCMFB.XMDUMP"}
+    for name in devices:
+        if name not in placed and devices[name]["model"] == "sg13_lv_nmos":
+            small += split(dev(name), 2)
     rows.append(Row([Group("nmos", "VSS", padded(drivers)), Group("nmos", "VSS", padded(small))], gap=GROUP_GAP["nmos"]))
 
     # PMOS current sources on VBP and VBC
