@@ -165,6 +165,8 @@ class Mos:
         self.device = device or dummy_of
         self.dummy = device is None
         self.gate_down = False
+        if device:
+            device["share"] = device.get("share", 0) + fingers / device["ng"]
         self.fingers = fingers
         self.kind = "pmos" if "pmos" in self.device["model"] else "nmos"
         self.finger = round(self.device["w"] / self.device["ng"], 4)
@@ -320,6 +322,8 @@ class Resistor:
 
     def __init__(self, devices, segments=1, share=1):
         self.devices = devices if isinstance(devices, list) else [devices]
+        for device in self.devices:
+            device["share"] = device.get("share", 0) + 1 / share
         first = self.devices[0]
         self.model = first["model"]
         self.w = round(first["w"] / share, 4)
@@ -364,6 +368,7 @@ class Capacitor:
 
     def __init__(self, device):
         self.device = device
+        device["share"] = device.get("share", 0) + 1
         self.side = device["w"]
         self.width = self.side + 1.2
         self.height = self.side + 4.7
@@ -628,6 +633,11 @@ def build(folder):
     # MIM capacitors, the small ones first so that fewer trunks pass the row of large ones
     rows.append(Row([Capacitor(dev(name)) for name in ("XSTAGE2.XCCP", "XCMFB.XCSENP", "XCMFB.XCREFP", "XCMFB.XCREFN", "XCMFB.XCSENN", "XSTAGE2.XCCN")], gap=5.0))
     rows.append(Row([Capacitor(dev("XCMFB.XC%s%s" % (kind, side))) for kind in ("SEN", "REF") for side in "AB"], gap=5.0))
+
+    # check that every device is drawn exactly once
+    wrong = [name for name, device in devices.items() if abs(device.get("share", 0) - 1) > 1e-6]
+    if wrong:
+        raise RuntimeError("devices not drawn exactly once: %s" % ", ".join(sorted(wrong)))
 
     # channels between the rows, with rails for the nets that meet there
     channel_nets = []
