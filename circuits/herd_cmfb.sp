@@ -64,7 +64,7 @@ XMCBN VBC VBN VSS VSS sg13_lv_nmos w=30.16u l=8u ng=8 as=6.409p ad=5.127p ps=41.
 XMCBP VBC VBC VDD VDD sg13_lv_pmos w=8u l=2.08u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u $ four tail units, 2.08 um for matching
 
 * PMOS comparison pair
-XMTAIL CTAIL VBC VDD VDD sg13_lv_pmos w=24u l=2.08u ng=12 as=4.76p ad=4.08p ps=32.76u pd=28.08u $ 12 tail units, 32 uA, 0.29 V Vds at slow
+XMTAIL CTAIL VBC VDD VDD sg13_lv_pmos w=24u l=2.08u ng=12 as=4.76p ad=4.08p ps=32.76u pd=28.08u $ 12 tail units, 32 uA at tt, 27 uA at slow with 0.29 V Vds
 XMSEN CMO SENSE CTAIL CTAIL sg13_lv_pmos w=48u l=1.04u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u $ gm/Id 17, 0.27 mS
 XMREF DUMP REF CTAIL CTAIL sg13_lv_pmos w=48u l=1.04u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u $ gm/Id 17, 0.27 mS
 
@@ -73,8 +73,9 @@ XMREF DUMP REF CTAIL CTAIL sg13_lv_pmos w=48u l=1.04u ng=4 as=12.24p ad=8.16p ps
 * 1/7 of it (2.3 uA). A change at the sense input moves the CMO current by 1 + 6/7 times the
 * sense side's change, and the two-finger shares copy it twice. The transconductance into X1
 * is 3.7 times the pair's, so that mismatch at X1 costs little output common mode.
-* All three devices run 2.3 uA per finger, so CMO and DUMP sit at one voltage.
-XMCMO CMO CMO VSS VSS sg13_lv_nmos w=1.75u l=1.04u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u $ one finger, 2.3 uA, short for a high CMG pole
+* At tt XMCMO runs 2.2 uA and XMDUMP 2.3 uA per finger. The short CMO diode sits 27 mV above
+* DUMP, so XMCX copies 0.87 of XMDUMP instead of 6/7, and the centre was set by simulation.
+XMCMO CMO CMO VSS VSS sg13_lv_nmos w=1.75u l=1.04u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u $ one finger, 2.2 uA, short for a high CMG pole
 XMCX CMO DUMP VSS VSS sg13_lv_nmos w=21u l=2.08u ng=6 as=4.76p ad=3.57p ps=30.72u pd=23.04u $ six of the seven dump fingers, 2.08 um for ratio matching
 XMDUMP DUMP DUMP VSS VSS sg13_lv_nmos w=24.5u l=2.08u ng=7 as=4.76p ad=4.76p ps=30.72u pd=30.72u $ seven fingers at 2.3 uA
 
