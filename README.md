@@ -63,8 +63,9 @@ You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Verila
 | `make` | installs the Python packages, runs the gm/Id sweeps, writes the sizing table, builds the Verilator library of the trim SAR for ngspice's d_cosim, and runs the whole-IP system bench at the typical corner (gain, offsets before and after trim, held code) |
 | `make check` | installs the Python packages and runs the pytest suite (`make test` runs the suite alone) |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the OTA core from its netlists into `build/layout/herd_ota.gds` with KLayout's Python module and the kit's PCells (`make rules` then measures LU.b and the wide-metal spacing on it, and `make layout-png` redraws `doc/herd_ota_layout.png`) |
 | `make crossings` | runs the shortest bench of each block once at the corner crossings, outside CI, and writes `doc/crossings.rst` with every figure, misses and failures included |
-| `bash .ci/run` | what CI runs: install, build, tests, `signoff run` on each configuration, and the pending list |
+| `bash .ci/run` | what CI runs: install, build, tests, the layout and its own rule check, `signoff run` on each configuration, and the pending list |
 
 Run one bench at one corner while you work, for example
 `signoff sim signoff/herd.toml step --corner tt`.
@@ -72,9 +73,9 @@ Run one bench at one corner while you work, for example
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help` is its manual).
-It runs every bench in `benches/` at the typical, slow and fast corners, with a fixed-seed mismatch run
+`signoff/herd.toml` runs every bench in `benches/` at the typical, slow and fast corners, with herd_ota taken from its extracted layout, with a fixed-seed mismatch run
 where the specification asks for one, and holds each figure to the specification's limits in
-`signoff/herd.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+`signoff/herd.limits.toml`. `signoff/herd_ota.toml` checks the drawn core alone (DRC, LVS, extraction and its own settling bench against `signoff/herd_ota.limits.toml`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Repository layout
@@ -89,5 +90,6 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | `tests/` | pytest suite |
 | `doc/` | sizing table, design review, design notes, figures at the corner crossings |
 | `crossings/` | the passives-against-transistors corners that only `make crossings` runs |
+| `layout/` | the OTA core's layout script, its picture's generator and the own rule check |
 
-The model, layout and flow folders of the plan are not populated yet (see `signoff/pending`).
+The model and flow folders of the plan are not populated yet (see `signoff/pending`).
