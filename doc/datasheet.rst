@@ -15,11 +15,17 @@ Design
 ------
 
 The amplifier is a two-stage Miller OTA. The first stage is a PMOS pair at gm/Id 19 with source
-degeneration (gm1 Rdeg = 0.5, so Gm1 = gm1/1.5 = 0.47 mS), a 75 uA PMOS tail and NMOS loads lengthened
-to 8 um for open-loop gain. The second stage is an NMOS common-source driver with PMOS loads at 150 uA a
-side and 0.6 pF Miller capacitors with nulling resistors. The common-mode loop senses the outputs with a
-rhigh divider of ratio 1/2, bypassed by cap_cmim, compares it with VOCM divided by the same ratio in a
-PMOS pair, and drives 30% of each first-stage load.
+degeneration (gm1 Rdeg = 0.5, so Gm1 = gm1/1.5 = 0.47 mS), an 80 uA PMOS tail and NMOS loads lengthened
+to 8 um for open-loop gain. A quarter-scale replica of the tail, Rdeg and pair, with its gates on the
+summing nodes, sets 37.5 of the 40 uA in each load, so the loads follow the tail. The second stage is an
+NMOS common-source driver with PMOS loads at 150 uA a side and 0.7 pF Miller capacitors with nulling
+resistors. VBP is held to VDD by a 4 pF capacitor.
+
+The common-mode loop senses the outputs with an rhigh divider of ratio 1/2 whose capacitors make it a lag
+network, compares the result with VOCM divided by an equal network in a PMOS pair, and drives the rest of
+each first-stage load through a one-finger CMO diode. A cross mirror takes 6/7 of the reference side's
+current out of that diode, so the transconductance into the loads is 3.7 times the pair's. Diode
+clamps drain the sense divider into the outputs after a power-up with the outputs held high.
 
 The feedback network is made of 2 kOhm rppd units of 223 um2 each. Rin is 4 units and Rf is 17 units plus
 a 285 Ohm trim segment, and the 500 Ohm per side of the source is part of the input resistance. A 0.32 pF
@@ -218,15 +224,15 @@ Curves
 
 .. figure:: step_tt.png
 
-   Response to a 0.8 Vpp differential output step at tt (step bench, schematic). The lower trace is the
+   Response to a 0.8 Vpp differential output step at tt (step bench, OTA core extracted). The lower trace is the
    error against the final value, with the 0.1% band dashed.
 
 .. figure:: loop_tt.png
 
-   Differential and common-mode loop gain at tt by double injection (loop bench, schematic). The
-   common-mode loop reads -180 degrees at low frequency because, with the common-mode feedback opened,
-   the output common mode feeds back positively through Rf and the tail's output conductance. Closing
-   the common-mode feedback stabilises that path, and the margin is read at the crossover.
+   Differential and common-mode loop gain at tt by double injection (loop bench, OTA core extracted).
+   The common-mode loop gain is positive at low frequency, because the replica cancels the positive
+   inner loop through Rf and the tail's output conductance. The step in its gain near 0.1 to 1 MHz is
+   the sense divider's lag network.
 
 The plots are drawn by ``doc/plot_curves.py`` from the data that the step and loop benches write, with
 ``make plots``.
