@@ -55,9 +55,11 @@ system: cosim
 	$(SIGNOFF) sim signoff/herd.toml system --corner tt
 
 # datasheet curves from the step and loop benches at tt
+# A missed row (a0 is on the pending list) ends signoff sim with an error, so only a missing
+# data file stops the plots.
 plots:
-	$(SIGNOFF) sim signoff/herd.toml step --corner tt
-	$(SIGNOFF) sim signoff/herd.toml loop --corner tt
+	$(SIGNOFF) sim signoff/herd.toml step --corner tt --samples 0 || test -s build/signoff/herd.sim.step/spec/step/tt/step_response.dat
+	$(SIGNOFF) sim signoff/herd.toml loop --corner tt --samples 0 || test -s build/signoff/herd.sim.loop/spec/loop/tt/loop_gain.dat
 	$(PYTHON) doc/plot_curves.py
 
 # shortest benches at the corner crossings, outside CI, three runs at a time

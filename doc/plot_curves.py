@@ -37,7 +37,7 @@ def plot_step(path, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True, dpi=80)
     top.plot((time[window] - STEP_TIME) * 1e9, vdiff[window], color="tab:blue")
     top.set_ylabel("OUTP - OUTN (V)")
-    top.set_title("0.8 Vpp differential step, tt, schematic")
+    top.set_title("0.8 Vpp differential step, tt, OTA core extracted")
     top.grid(True, alpha=0.3)
     error = (vdiff[window] - final) / 0.8 * 100
     bottom.plot((time[window] - STEP_TIME) * 1e9, error, color="tab:red")
@@ -60,7 +60,7 @@ def plot_loop(path, out):
     top.semilogx(frequency, mag_cm, label="common mode")
     top.axhline(0, color="gray", linewidth=0.8)
     top.set_ylabel("loop gain (dB)")
-    top.set_title("Loop gain by double injection, tt, schematic")
+    top.set_title("Loop gain by double injection, tt, OTA core extracted")
     top.legend()
     top.grid(True, which="both", alpha=0.3)
     bottom.semilogx(frequency, ph_dm, label="differential")
