@@ -59,6 +59,16 @@ XMSUN SENSE SENSE OUTN VSS sg13_lv_nmos w=2u l=1.04u ng=1 as=0.68p ad=0.68p ps=4
 XMSUA REF REF VOCM VSS sg13_lv_nmos w=2u l=1.04u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ leakage match
 XMSUB REF REF VOCM VSS sg13_lv_nmos w=2u l=1.04u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ leakage match
 
+* power-up detector
+* At a fast power-up REF sits at VOCM/2 at once, while SENSE charges through the divider, so the
+* loop would hold the outputs at VDD for over 2 us at slow. XMDET copies five of the seven dump
+* fingers against one tail unit, so SAT rises only when the reference side carries less than a
+* quarter of its share, and XMCHG then charges SENSE from VDD. SAT sits near ground in operation,
+* which holds the gate of XMCHG 0.3 V below its source.
+XMDET SAT DUMP VSS VSS sg13_lv_nmos w=17.5u l=2.08u ng=5 as=3.57p ad=3.57p ps=23.04u pd=23.04u $ five dump fingers
+XMDSRC SAT VBC VDD VDD sg13_lv_pmos w=2u l=2.08u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one tail unit, 2.7 uA
+XMCHG VDD SAT SENSE VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak, so that SENSE does not overshoot REF
+
 * tail bias from the replica
 XMCBN VBC VBN VSS VSS sg13_lv_nmos w=30.16u l=8u ng=8 as=6.409p ad=5.127p ps=41.1u pd=32.88u $ eight load fingers, 10 uA
 XMCBP VBC VBC VDD VDD sg13_lv_pmos w=8u l=2.08u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u $ four tail units, 2.08 um for matching

@@ -73,6 +73,17 @@ NMOS clamps now drain SENSE into the outputs when it lies more than a threshold 
 in operation, and a matched pair from REF to VOCM cancels their leakage, which moved the common mode by
 7 mV at 95 C without it. Start-up now reads 600 mV at that crossing.
 
+**A fast power-up held the outputs at VDD for over 2 us at slow.** With a 1 us supply ramp and VOCM and
+the bias present from the start, REF sits at VOCM/2 at once, while SENSE charges through the divider's
+lag network (about 2.4 us at slow). The loop read the outputs as low and drove them to VDD, and the
+common mode read 836 mV 2 us after the ramp. Two thick-oxide stacks that charged SENSE while both outputs
+stood a threshold above it fixed the case, but the specification allows sg13_lv devices only, and sg13_lv
+stacks leaked enough at 95 C to move the common mode by 60 mV. The fix that went in is a detector on the
+CMFB itself: a mirror of five dump fingers against one tail unit raises SAT only when the reference side
+carries less than a quarter of its share, which never happens in operation, and a weak NMOS then charges
+SENSE from VDD. A first, stronger charge device overshot REF and cost the held start-up 12 mV at slow.
+The powerup bench now reads 600.6 mV at slow.
+
 **The larger replica cost 1.8 degrees of differential margin.** The replica pair's gates sit on the
 summing nodes, and its doubled gate capacitance added lag there. The 0.7 pF Miller capacitors restore
 59 degrees at fast, and settling stays near 110 ns.

@@ -594,7 +594,7 @@ def build(folder):
     # PMOS current sources on VBP and VBC
     rows.append(Row([Group("pmos", "VDD", padded(interleave(split(dev("XSTAGE2.XMLOADP"), 6), split(dev("XSTAGE2.XMLOADN"), 6))), gates_down=True)]))
     sources = split(dev("XSTAGE1.XMTAIL"), 4) + split(dev("XSTAGE1.XMRTAIL"), 4)
-    sources += split(dev("XCMFB.XMCBP"), 4) + split(dev("XCMFB.XMTAIL"), 4)
+    sources += split(dev("XCMFB.XMCBP"), 4) + split(dev("XCMFB.XMTAIL"), 4) + split(dev("XCMFB.XMDSRC"), 4)
     rows.append(Row([Group("pmos", "VDD", padded(sources), gates_down=True)]))
 
     # input pair, replica pair and CMFB pair, each in its own well
