@@ -63,7 +63,7 @@ plots:
 	$(PYTHON) doc/plot_curves.py
 
 # shortest benches at the corner crossings, outside CI, three runs at a time
-crossings: cosim
+crossings: cosim layout
 	$(PYTHON) doc/crossings.py --signoff $(SIGNOFF) --cores $(CROSSING_CORES) --out doc/crossings.rst $(CROSSING_BENCHES)
 
 test:

@@ -38,7 +38,7 @@ BLOCKS = {
 EXTRA = {"loop": ["a0_db"], "system": ["code"]}
 
 # the build products that a copy needs besides the sources
-BUILT = ["build/sar"]
+BUILT = ["build/sar", "build/layout"]
 
 FIGURE = re.compile(r"([A-Za-z_]\w*)=(\S+)")
 ROW = re.compile(r"row ([A-Za-z_]\w*), ([^:]+)(?:: (.*))?")
@@ -335,9 +335,9 @@ def write_page(path, benches, runs, command, cores, minutes, state):
         "The locked corners of HERD move process, supply, temperature and passives together. The",
         "specification's ranges (1.08 V to 1.32 V, -40 C to 95 C) also allow crossings where one of them",
         "moves against the others, and every block must still work there. Each block's shortest bench is",
-        "run once at each crossing, on the transistor schematic with junction areas and estimated wire",
-        "loads, without mismatch. Every figure on this page comes from the schematic. None comes from",
-        "the model or from an extracted layout. These runs are not part of CI.",
+        "run once at each crossing, without mismatch, with the OTA core (herd_ota) taken from its",
+        "extracted layout and the other blocks from their schematics with junction areas and estimated",
+        "wire loads. No figure on this page comes from the model. These runs are not part of CI.",
         "",
         f"You regenerate the page with ``make crossings``, which runs ``{command}``.",
         f"The figures below come from {state}. The {len(runs)} runs took {minutes:.1f} minutes of wall",
