@@ -67,7 +67,7 @@ XMSUB REF REF VOCM VSS sg13_lv_nmos w=2u l=1.04u ng=1 as=0.68p ad=0.68p ps=4.68u
 * which holds the gate of XMCHG 0.3 V below its source.
 XMDET SAT DUMP VSS VSS sg13_lv_nmos w=17.5u l=2.08u ng=5 as=3.57p ad=3.57p ps=23.04u pd=23.04u $ five dump fingers
 XMDSRC SAT VBC VDD VDD sg13_lv_pmos w=2u l=2.08u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one tail unit, 2.7 uA
-XMCHG VDD SAT SENSE VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak, so that SENSE does not overshoot REF
+XMCHG VDD SAT SENSE VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak, so that SENSE does not overshoot REF
 
 * tail bias from the replica
 XMCBN VBC VBN VSS VSS sg13_lv_nmos w=30.16u l=8u ng=8 as=6.409p ad=5.127p ps=41.1u pd=32.88u $ eight load fingers, 10 uA

@@ -81,8 +81,10 @@ stood a threshold above it fixed the case, but the specification allows sg13_lv 
 stacks leaked enough at 95 C to move the common mode by 60 mV. The fix that went in is a detector on the
 CMFB itself: a mirror of five dump fingers against one tail unit raises SAT only when the reference side
 carries less than a quarter of its share, which never happens in operation, and a weak NMOS then charges
-SENSE from VDD. A first, stronger charge device overshot REF and cost the held start-up 12 mV at slow.
-The powerup bench now reads 600.6 mV at slow.
+SENSE from VDD. A first, stronger charge device overshot REF and cost the held start-up 12 mV at slow,
+and a weaker one (2 um by 8 um) let the outputs overshoot to 0.9 V when they were released from ground,
+which read 616 mV 2 us later. At 2 um by 4 um the powerup bench reads 598.2 mV, the held start-up
+591.2 mV and the release from ground 589.7 mV at slow (OTA core extracted, ``signoff sim`` at slow).
 
 **The larger replica cost 1.8 degrees of differential margin.** The replica pair's gates sit on the
 summing nodes, and its doubled gate capacitance added lag there. The 0.7 pF Miller capacitors restore
