@@ -3,9 +3,13 @@ Design review
 
 The plan of HERD was reviewed before any design work by reviewers who had no part in it and who got only
 the specification and the plan. They worked concrete cases through the plan by hand and reported only
-faults that they could show. A second review of the plan added two cases (S1 and S2). The table gives each
-failing case, its severity, the fix, and the test or run that covers it. A figure named in the last
-column comes from the run that the README's results table names, on the schematic at the typical corner.
+faults that they could show. A second review of the plan added two cases (S1 and S2). Running the landed
+benches of the first cut at further corners, crossings and seeds gave cases C1 to C6. The change of the
+common-mode loop that fixed them was reviewed again by a reviewer who had no part in it and who got the
+specification and the design, and who reported cases T1 to T6. The table gives each failing case, its
+severity, the fix, and the test or run that covers it. A figure named in the last column comes from the
+CI run that the README's results table names (commit 7e97170), with the OTA core extracted, at the typical
+corner unless another corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +27,7 @@ column comes from the run that the README's results table names, on the schemati
      - A half-LSB cell in ``herd_trim_dac`` is steered against the code during every decision and dumped
        when DONE rises, so the search rounds to the nearer code. Mid code with the half cell on gives zero
        differential current. The budget is 0.47 mV.
-     - ``offset_trimmed`` row (20 seeds at tt and slow), -0.266 to 0.226 mV at tt. The logic-bench case at
+     - ``offset_trimmed`` row (20 seeds at tt and slow), -0.129 to 0.185 mV at tt. The logic-bench case at
        an offset just past a code boundary is pending with the logic bench.
    * - R2
      - The rppd feedback resistors carry about 20 fF per unit to the substrate. Each Rf is a distributed
@@ -31,29 +35,29 @@ column comes from the run that the README's results table names, on the schemati
      - serious
      - A cap_cmim lead capacitor across each Rf, on the output side of SW_FB. The loop bench uses the
        kit's rppd models, so the line's capacitance is in the loop.
-     - ``pm_dm`` row at every corner, 69.0 degrees at tt.
+     - ``pm_dm`` row at every corner, 64.9 degrees at tt.
    * - R3
      - Loads at 0.52 um give only 49 to 55 dB of open-loop gain. The loop-gain error is 0.9 to 1.7%, and
        with the source-resistance term the gain falls to about 3.90 at the fast corner.
      - serious
      - The stage-1 loads and the stage-2 devices are lengthened for gain, recorded as overrides in the
        sizing table. The nominal ratio absorbs the typical loop-gain error.
-     - ``gain`` and ``function`` rows at every corner, 4.0036 at tt. ``a0_db`` from the loop bench is
-       57.3 dB at tt, short of the budget, and stays pending.
+     - ``gain`` and ``function`` rows at every corner, 4.0031 at tt. The ``a0`` row reads 55.0 dB at tt,
+       short of the budget, and stays pending (C3).
    * - R4
      - The 500 Ohm source resistance does not track rppd. With bcs resistors at -40 C the gain is 3.972
        (-0.71%), and with the other terms the crossing reached -1.06%.
      - moderate
      - The nominal gain is centred 0.1% high with a short rppd trim segment in series with each Rf.
-     - ``gain`` row at every corner, 3.9690 at the fast corner. The step bench at the four crossings,
-       outside CI, is pending.
+     - ``gain`` row at every corner, 3.9739 at the fast corner. ``doc/crossings.rst`` gives the gain at
+       the crossings, 3.9710 at fast with 1.08 V and 3.9838 with bcs passives at slow.
    * - R5
      - Degeneration refers the load mismatch to the input one to one. Loads of about 3 um2 give 3.4 mV
        sigma of untrimmed offset, and 4 sigma lies outside the trim range.
      - moderate
      - The longer loads of R3 (mismatch falls as 1/L at fixed gm/Id).
-     - ``offset_untrimmed`` figure of the 20-seed run, -1.02 to 1.07 mV at tt, with the held code printed
-       for each seed (30 to 35 at tt).
+     - ``offset_untrimmed`` figure of the 20-seed run, -1.39 to 1.51 mV at tt, with the held code printed
+       for each seed (``held_code`` row, 29 to 36 at tt).
    * - R6
      - The summing nodes sit at 0.20 V during calibration and 0.28 V in operation. The tail current moves
        by about 2.3%, and that share of the untrimmed offset returns.
@@ -64,9 +68,11 @@ column comes from the run that the README's results table names, on the schemati
      - During the supply ramp the outputs follow VDD and the summing nodes rise to about 0.38 V. With a
        starved tail and a small CMFB share, both outputs can stay at VDD.
      - moderate
-     - The headroom sum stays below 0.70 V at the slow corner, and the CMFB drives at least 25% of each
-       stage-1 load.
-     - ``startup`` row at every corner (output common mode 2 us after the supply ramp), 601.8 mV at tt.
+     - The headroom sum stays below 0.70 V at the slow corner. The CMFB first drove at least 25% of each
+       stage-1 load. Since C1 the replica sets 94% of each load and the CMFB the rest, and the state is
+       left through the start-up clamps of C6.
+     - ``startup`` row at every corner (output common mode 2 us after the outputs are released), 591.2 mV
+       at slow (C6).
    * - R8
      - With an open-loop gain near 50 dB, 1 us of integration gives a gain of about 240, and 20 mV of
        comparator offset becomes 0.11 mV at the source.
@@ -79,7 +85,7 @@ column comes from the run that the README's results table names, on the schemati
      - serious
      - The CMFB amplifier's output (CMO) and the load gates that it drives (CMG) are separate pins of
        ``herd_ota``. ``herd_analog`` joins them, and the loop bench injects between them.
-     - ``pm_cm`` row at every corner, 56.4 degrees at tt.
+     - ``pm_cm`` row at every corner, 59.7 degrees at tt.
    * - S2
      - SW_SHORT sits across the pins behind the 1 kOhm source. A full-scale source at start-up leaves
        about 4.8 mV across a 50 Ohm switch, and the search trims it in as offset.
@@ -88,4 +94,98 @@ column comes from the run that the README's results table names, on the schemati
        run with a full-scale source showed that the closed-loop preset still carried four times the pin
        residue onto the output, so SW_SHORT was also widened to 10 Ohm.
      - ``offset_fullscale_source`` row, 20 seeds at tt with a 0.1 V differential source held through the
-       search, -0.266 to 0.226 mV, the same codes as with a silent source.
+       search, -0.255 to 0.185 mV, the same codes as with a silent source.
+   * - C1
+     - Output common mode at fast with 1.08 V read 583.6 mV, and 584.9 mV with a zero differential source
+       at fast. The diode-loaded CMFB amplifier had a DC gain below one from the output common mode to
+       CMG, so the tail's mistracking against fixed loads reached the output almost in full.
+     - serious
+     - A quarter-scale replica of tail, Rdeg and pair sets the loads' 37.5 of 40 uA, and a PMOS CMFB pair
+       with a 6/7 cross mirror drives the rest with a transconductance into X1 of 3.7 times the pair's.
+       The step bench reads vocm at zero differential and at both step levels and prints the worst.
+     - ``vocm`` and ``vocm_centred`` rows at every corner and ``vocm_low_supply`` at fast with 1.08 V,
+       597.4 to 598.2 mV at the corners and 596.0 mV at fast with 1.08 V. The crossings page gives
+       595.96 to 598.41 mV at the six crossings.
+   * - C2
+     - The loop bench's T_cm at 1 Hz had a phase of -180 degrees at tt, slow and fast with 1.08 V: the
+       inner common-mode loop through Rf and the tail's output conductance was positive and larger than
+       one, so a right-half-plane pole sat in the broken loop.
+     - serious
+     - The replica now cancels the tail's share of the inner loop, because it sets 37.5 of the 40 uA. The
+       loop bench prints the real part of T_cm at 10 Hz with its sign, and the cmstep bench drives a
+       10 mV VOCM step through its source resistance.
+     - ``t_cm_dc`` row at every corner and ``t_cm_dc_low_supply``, at least 233 at the corners and
+       219 at fast with 1.08 V. ``cm_overshoot`` and
+       ``cm_settle`` rows at every corner, overshoot 12.2 to 25.0% and 1% settling in 475 to 717 ns.
+   * - C3
+     - Gain at fast with 1.08 V read 3.9664, and 3.9631 to 3.9694 over 20 seeds, with A0 53.9 dB.
+     - serious
+     - The Rf trim segment centres the gain between the slow and fast corners, and the loop gain was kept.
+       A0 of 60 dB was tried three times (see the design notes) and stays on the pending list.
+     - ``gain_centred`` at every corner, ``gain_low_supply`` and ``gain_mismatch`` (20 seeds at fast and slow),
+       3.9739 to 4.0287 at the corners, 3.9710 at fast with 1.08 V and 3.9720 to 3.9767 over the
+       fast seeds. The slow seeds reach 4.0345 and are pending. ``a0`` row, 53.6 dB at fast, pending.
+   * - C4
+     - The corners had not been run at the crossings that the specification's ranges allow.
+     - moderate
+     - ``make crossings`` runs the loop, cmstep, step and system benches at six crossings, outside CI,
+       and writes ``doc/crossings.rst``. The start-up miss that it found at ff transistors with wcs
+       passives was fixed (C6).
+     - ``doc/crossings.rst``. Every row is met at every crossing but ``a0``.
+   * - C5
+     - Output common mode at slow over 20 seeds ran from 594.0 to 621.6 mV (sigma 7.6 mV).
+     - serious
+     - The CMFB transconductance into X1 went up (C1), the replica and the CMFB mirrors were enlarged where
+       runs with mismatch on one group at a time showed their share, and the spread at slow fell to
+       2.5 mV sigma.
+     - ``vocm_mismatch`` row, 20 seeds at every corner, 591.0 to 604.8 mV over the 60 seeds.
+   * - C6
+     - ``startup_vocm_mv`` equalled ``vocm_mv``, because IBIAS was present from the start and the outputs
+       started at 0 V, so the power-up state of R7 was never reached.
+     - moderate
+     - The step bench ramps VDD over 20 us with the outputs held at VDD by a PMOS switch, starts IBIAS
+       at 23 us, releases the outputs there and reads the common mode 2 us later. Diode-connected clamps
+       drain the sense divider into the low outputs after the release.
+     - ``startup`` row at every corner and ``startup_low_supply``, 591.2 mV at slow and 595.6 mV at fast with 1.08 V.
+   * - T1
+     - With a 1 us supply ramp and VOCM and the bias present from the start, the output common mode at
+       slow read 853.6 mV 2 us after the ramp. REF sits at VOCM/2 at once, while SENSE charges through the
+       divider's lag network, so the loop drives the outputs to VDD.
+     - serious
+     - A detector in the CMFB (XMDET against one tail unit) raises SAT when the reference side carries
+       less than a quarter of its share, and a weak NMOS then charges SENSE from VDD. Thick-oxide stacks
+       that also fixed it were not kept, because the specification allows sg13_lv devices only.
+     - ``powerup`` row at every corner, 597.5 to 598.2 mV.
+   * - T2
+     - With IBIAS late, or with the outputs held at 0 V and released, the outputs stay near VDD for about
+       2 us at slow, for the same reason as T1 (0.925 V 2 us after the release from ground).
+     - moderate
+     - The detector of T1. Its charge device was sized between overshoot after a release from VDD and
+       overshoot after a release from ground.
+     - ``release_low`` row at every corner, 589.7 mV at slow. A late-bias run at slow read 600.6 mV
+       (scratch bench, OTA core extracted, ``signoff sim`` at slow).
+   * - T3
+     - With 50 fF on CMO and CMG, 30 fF on X1 and 100 fF on SENSE and REF, pm_cm fell to 44.5 degrees at
+       ss transistors with bcs passives, 1.08 V and 95 C, and to 45.7 degrees at fast with 1.08 V.
+     - moderate
+     - A 4 pF capacitor from VBP to VDD removes the path from the outputs through the second-stage loads'
+       gate capacitance into the tail, which gave 5 degrees. The drawn core routes current-source drains
+       away from their gates.
+     - ``pm_cm`` row at every corner and ``pm_cm_low_supply``, with herd_ota extracted, 51.2 degrees at fast and 49.6 degrees at fast with 1.08 V.
+   * - T4
+     - The system bench reads the untrimmed offset at slow while the outputs are still near VDD.
+     - minor
+     - None. The untrimmed offset is reported only, and the trimmed offset is read after DONE.
+     - ``offset_trimmed`` row.
+   * - T5
+     - The CMFB comments gave currents that the circuit does not run, and the short CMO diode sits above
+       DUMP, so XMCX copies 0.875 of XMDUMP at slow instead of 6/7.
+     - minor
+     - The comments now give the currents at tt and the ratio, and the centre was set by simulation.
+     - ``vocm_centred`` row.
+   * - T6
+     - After 2 us of 1.5 times full-scale overdrive the output common mode rises to 0.85 V and takes
+       1.47 us at slow to return within 1 mV.
+     - minor
+     - None. No row covers overdrive recovery.
+     - Not covered.
