@@ -112,6 +112,71 @@ step bench now releases the outputs as IBIAS starts.
 Gear integration moved a 0.77 mV undershoot across the 0.80 mV band, and the settling read 93 ns where
 finer steps read 77.6 ns. The step bench now takes 1 ns points only from the step onwards.
 
+Layout
+------
+
+**LVS refused the schematic's wire loads.** herd_ota held the estimated wire loads XWIREP and XWIREN
+(cparasitic), ideal capacitors that no layout can contain. They were removed from ``circuits/herd_ota.sp``,
+since the extracted netlist carries the real wiring.
+
+**The kit's PMOS PCells left pSD notches between units.** Each PCell draws pSD 0.18 um beyond its Activ,
+so two units 0.6 um apart leave a 0.24 um gap against the 0.31 um of pSD.b. The script draws one pSD box
+over each unit that reaches 0.3 um past its sides, so that neighbouring units merge.
+
+**The input pair broke LU.a.** Its 25.5 um fingers put the top of the well more than 20 um from the tap
+strip below it. A PMOS group with fingers taller than 15 um gets vertical well ties at both ends and in
+the middle, where the middle tie keeps the common-centroid order symmetric. The layout fault
+``layout_tall_well_ties`` removes them, and drc catches it.
+
+**Vertical well ties made illegal contact bars.** An ntap1 PCell drawn tall fills its strip with contact
+bars, and where it overlapped the tap strip the contacts of the two PCells merged into odd shapes
+(CntB.a, CntB.b). The vertical tie is now a turned ntap1 that abuts the tap strip, joined to it by a
+Metal1 patch.
+
+**Via pads made Metal2 notches, and a via came out 0.185 um wide.** Wires 0.38 um wide under 0.39 um via
+pads left 5 nm steps that M2.b reads as notches, and a via centre off the grid rounded one edge each way
+(V1.a). Signal wires are 0.39 um, and every via and wire is centred on the 10 nm grid. A source track
+and a drain track still come 0.01 um apart on a device with 1 um fingers, so the power-up charge device
+is drawn with 2 um fingers.
+
+**Stubs from two rows crossed in one channel.** A rail that served the row above and the row below at once
+left no free track for the TAIL stub of a 1 um degeneration half. Each channel now has an upper half for
+the pins that come down from the row above and a lower half for those that go up, and a Metal5 trunk
+joins the rails of a net.
+
+**A trunk beside a capacitor plate broke M5.f.** The kit asks for 0.6 um beside Metal5 wider than 5 um
+over a run of 10 um, which a 0.3 um clearance to a MIM bottom plate missed. The plates are kept 1.0 um
+clear.
+
+**The extracted wiring cost 7 degrees of pm_dm and 17 degrees of pm_cm at the fast corner.** In the first
+routing the X1P and X1N rails ran side by side through five interleaved load rows and out to lanes at the
+left edge (350 fF on each X1 node, 118 fF between them), and the VBP gate rail of the stage-2 loads ran
+beside the output rails. The stage-1 loads now sit in P, N, N, P rows, so that X1P and X1N never share a
+channel, nets are joined by Metal5 trunks over the rows instead of edge lanes, and the gates of current
+sources go to the channel below, where the tie rail shields them from the drain rails. X1 fell to about
+160 fF, and pm_dm at fast came back to 55.1 degrees extracted against 57.8 on the schematic (loop bench
+at fast, with the netlists before the common-mode retune).
+
+**The outputs coupled into VBP inside the stage-2 PMOS loads.** pm_cm at the fast corner was 52.0 degrees
+on the schematic and 43.7 extracted, while pm_dm held 57.3 (loop bench at fast). About 18 fF ran from each
+output to VBP, most of it between the Metal2 drain track and the Metal2 gate line of every load unit, and
+removing only this coupling from the extracted netlist gave back 46.1 degrees. The current sources now
+have no Metal2 gate line (their gate stubs start on the Metal1 gate bar), a tie track runs between the
+drain track and the gate, and stubs and trunks of different nets keep 1 um and 4 um apart where there is
+room. The coupling fell to about 11 fF per side, of which about 3.6 fF lies inside the kit PCell (drain
+strips beside the gate fingers) and cannot be removed by routing. pm_cm at fast then read 46.4 degrees
+extracted, and the 4 pF VBP bypass in herd_bias raised it to 52.5 degrees (loop bench at fast,
+extracted).
+
+**The core's own step bench found no bias block.** signoff drops a deck's own copies of the listed cells,
+and ``herd_ota.toml`` lists herd_ota alone, so ``benches/ota_step.sp`` includes the bias, trim DAC,
+comparator and switch files itself.
+
+**Extraction makes the system bench three times slower.** One system run at tt without mismatch took
+60 s of one core with herd_ota extracted and 18 s on the schematic (``signoff sim signoff/herd.toml system
+--corner tt --samples 0``, with and without ``--schematic``). This stays under the 2 minutes that a run may
+take, and the whole CI run took 17 min 50 s.
+
 Trim DAC
 --------
 
