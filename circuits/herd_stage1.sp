@@ -32,7 +32,7 @@ XMLOADP X1P VBN VSS VSS sg13_lv_nmos w=113.1u l=8u ng=30 as=20.51p ad=19.23p ps=
 XMLOADN X1N VBN VSS VSS sg13_lv_nmos w=113.1u l=8u ng=30 as=20.51p ad=19.23p ps=131.5u pd=123.3u $ 30 fingers, 37.5 uA, L = 8 um for A0, wide for X1 near 0.27 V
 
 * CMFB share of the loads
-XMCMP X1P CMG VSS VSS sg13_lv_nmos w=3.5u l=1.04u ng=2 as=1.19p ad=0.595p ps=8.36u pd=4.18u $ two CMO fingers, 4.6 uA with the mid-code DAC current
-XMCMN X1N CMG VSS VSS sg13_lv_nmos w=3.5u l=1.04u ng=2 as=1.19p ad=0.595p ps=8.36u pd=4.18u $ two CMO fingers, 4.6 uA with the mid-code DAC current
+XMCMP X1P CMG VSS VSS sg13_lv_nmos w=3.5u l=1.04u ng=2 as=1.19p ad=0.595p ps=8.36u pd=4.18u $ two CMO fingers, 4.4 uA with the mid-code DAC current
+XMCMN X1N CMG VSS VSS sg13_lv_nmos w=3.5u l=1.04u ng=2 as=1.19p ad=0.595p ps=8.36u pd=4.18u $ two CMO fingers, 4.4 uA with the mid-code DAC current
 
 .ends herd_stage1

@@ -31,6 +31,8 @@ BLOCKS = {
     "loop": "herd_ota with the feedback network: differential and common-mode loop gain",
     "cmstep": "herd_cmfb inside herd_ota: the CM loop in the time domain",
     "step": "herd_bias and herd_ota from a power-up with the outputs at VDD, gain and output common mode",
+    "powerup": "herd_cmfb's power-up detector after a 1 us supply ramp with VOCM present",
+    "release_low": "herd_cmfb's power-up detector after outputs held at ground are released",
     "system": "herd_trim_dac, herd_comparator, herd_switches and the trim SAR through a calibration",
 }
 
@@ -360,7 +362,7 @@ def write_page(path, benches, runs, command, cores, minutes, state):
 
     # benches
     text += heading("Benches", "-")
-    text += list_table(["Bench", "Shows working"], [[bench, BLOCKS.get(bench, "")] for bench in benches])
+    text += list_table(["Bench", "Shows working"], [[bench, BLOCKS[bench]] for bench in benches])
     text += ["Every run gets ``--samples 0``, so no mismatch row is judged here."]
     if "system" in benches:
         text += [
@@ -415,7 +417,7 @@ def write_page(path, benches, runs, command, cores, minutes, state):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(description="Run the shortest benches at the corner crossings.")
-    parser.add_argument("benches", nargs="+")
+    parser.add_argument("benches", nargs="+", choices=sorted(BLOCKS))
     parser.add_argument("--signoff", default="signoff")
     parser.add_argument("--cores", type=int, default=3)
     parser.add_argument("--keep", default="build/crossings")
