@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_BENCHES = loop cmstep step powerup release_low system
 CROSSING_CORES = 3
 
-.PHONY: all deps build sweeps sizing cosim system plots crossings layout rules layout-png test check signoff clean
+.PHONY: all deps build sweeps sizing cosim system plots area crossings layout rules layout-png test check signoff clean
 
 all: deps build system
 
@@ -54,13 +54,21 @@ layout-png: build/layout/herd_ota.gds
 system: cosim
 	$(SIGNOFF) sim signoff/herd.toml system --corner tt
 
-# datasheet curves from the step and loop benches at tt
+# datasheet curves from the benches at tt
 # A missed row (a0 is on the pending list) ends signoff sim with an error, so only a missing
 # data file stops the plots.
-plots:
+PLOT_CORES ?= 4
+
+plots: cosim layout
 	$(SIGNOFF) sim signoff/herd.toml step --corner tt --samples 0 || test -s build/signoff/herd.sim.step/spec/step/tt/step_response.dat
 	$(SIGNOFF) sim signoff/herd.toml loop --corner tt --samples 0 || test -s build/signoff/herd.sim.loop/spec/loop/tt/loop_gain.dat
+	$(SIGNOFF) sim signoff/herd.toml thd --corner tt --samples 0
+	$(SIGNOFF) sim signoff/herd.toml system --corner tt --samples 20 -j $(PLOT_CORES)
 	$(PYTHON) doc/plot_curves.py
+
+# area of the drawn core and the estimate for the rest
+area: build/layout/herd_ota.gds
+	$(LAYOUT_PYTHON) doc/area.py --gds $<
 
 # shortest benches at the corner crossings, outside CI, three runs at a time
 crossings: cosim layout

@@ -33,6 +33,11 @@ meas tran vvalley min vdiff from=5u to=6u
 fourier 1meg vdiff
 let thd_dbc = 20*log10(thd11/100)
 let swing_vpp = vpeak - vvalley
+* keep the last period for the datasheet spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata thd_wave.dat vdiff
+
 echo "thd_dbc = $&thd_dbc"
 echo "swing_vpp = $&swing_vpp"
 .endc

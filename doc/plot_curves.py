@@ -74,16 +74,89 @@ def plot_loop(path, out):
     print(f"plot_curves: wrote {out}")
 
 
+def harmonics_dbc(time, signal, frequency, count=10, points=1024):
+    """Resample the last period onto a uniform grid and return harmonics 1 to count in dB below the fundamental."""
+    period = 1.0 / frequency
+    end = time[-1]
+    if end - time[0] < period:
+        raise SystemExit("plot_curves: the THD record is shorter than one period")
+    grid = end - period + np.arange(points) * period / points
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, signal))) / points * 2
+    levels = spectrum[1:count + 1]
+    return 20 * np.log10(np.maximum(levels, 1e-300) / levels[0])
+
+
+def plot_spectrum(path, out):
+    time, vdiff = read_columns(path, ["time", "vdiff"])
+    levels = harmonics_dbc(time, vdiff, 1e6)
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=80)
+    orders = np.arange(1, len(levels) + 1)
+    axis.bar(orders[1:], levels[1:] + 140, bottom=-140, color="tab:blue")
+    axis.axhline(-60, color="gray", linestyle="--")
+    axis.set_xticks(orders[1:])
+    axis.set_ylim(-140, 0)
+    axis.set_xlabel("harmonic of 1 MHz")
+    axis.set_ylabel("level (dBc)")
+    axis.set_title("Harmonics of a 0.8 Vpp 1 MHz output, tt, OTA core extracted")
+    axis.grid(True, axis="y", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"plot_curves: wrote {out}")
+
+
+def read_offsets(path, corner="tt"):
+    """Pair the untrimmed and trimmed offsets of each seed from a values.csv of signoff sim."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"plot_curves: missing {path}: run 'make plots'")
+    rows = {"offset_untrimmed": {}, "offset_trimmed": {}}
+    for line in path.read_text().splitlines()[1:]:
+        fields = line.split(",")
+        if len(fields) < 3 or fields[0] not in rows:
+            continue
+        where = fields[1]
+        if not where.startswith(corner + " sample "):
+            continue
+        rows[fields[0]][int(where.split()[-1])] = float(fields[2])
+    seeds = sorted(rows["offset_untrimmed"])
+    if len(seeds) < 2 or seeds != sorted(rows["offset_trimmed"]):
+        raise SystemExit(f"plot_curves: {path} lacks paired offsets over the seeds at {corner}")
+    return (np.array(seeds), np.array([rows["offset_untrimmed"][k] for k in seeds]),
+            np.array([rows["offset_trimmed"][k] for k in seeds]))
+
+
+def plot_offsets(path, out):
+    seeds, untrimmed, trimmed = read_offsets(path)
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=80)
+    axis.plot(seeds, untrimmed, "o", color="tab:gray", label="before trim")
+    axis.plot(seeds, trimmed, "o", color="tab:blue", label="after trim")
+    axis.axhline(0.6, color="tab:red", linestyle="--")
+    axis.axhline(-0.6, color="tab:red", linestyle="--")
+    axis.set_xticks(seeds)
+    axis.set_xlabel("mismatch seed")
+    axis.set_ylabel("input offset (mV)")
+    axis.set_title(f"Input offset over {len(seeds)} seeds, tt, whole IP, OTA core extracted")
+    axis.legend()
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"plot_curves: wrote {out}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--step", default="build/signoff/herd.sim.step/spec/step/tt/step_response.dat")
     parser.add_argument("--loop", default="build/signoff/herd.sim.loop/spec/loop/tt/loop_gain.dat")
+    parser.add_argument("--thd", default="build/signoff/herd.sim.thd/spec/thd/tt/thd_wave.dat")
+    parser.add_argument("--system", default="build/signoff/herd.sim.system/spec/values.csv")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
 
-    # draw both curves
+    # draw the curves
     plot_step(args.step, Path(args.out) / "step_tt.png")
     plot_loop(args.loop, Path(args.out) / "loop_tt.png")
+    plot_spectrum(args.thd, Path(args.out) / "thd_tt.png")
+    plot_offsets(args.system, Path(args.out) / "offset_tt.png")
     return 0
 
 
