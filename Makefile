@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_BENCHES = loop cmstep step powerup release_low system
 CROSSING_CORES = 3
 
-.PHONY: all deps build sweeps sizing cosim system plots crossings layout rules layout-png test check signoff clean
+.PHONY: all deps build sweeps sizing cosim system plots crossings layout rules layout-png flow test check signoff clean
 
 all: deps build system
 
@@ -49,6 +49,13 @@ rules: build/layout/herd_ota.gds
 # picture of the layout for the documents
 layout-png: build/layout/herd_ota.gds
 	$(LAYOUT_PYTHON) layout/plot_layout.py $< doc/herd_ota_layout.png
+
+# trim SAR through the OpenROAD flow in a folder outside the project, and its picture
+FLOW_WORK ?= /tmp/herd_flow
+
+flow:
+	bash flow/run.sh $(FLOW_WORK)
+	$(LAYOUT_PYTHON) layout/plot_layout.py $(FLOW_WORK)/results/ihp-sg13g2/herd_trim_sar/base/6_final.gds doc/herd_trim_sar_layout.png --width 560
 
 # whole-IP system bench at the typical corner
 system: cosim
