@@ -18,7 +18,7 @@ echo "install: pip packages"
 python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore -r .ci/requirements.txt
 
 # check the tools that come with the machine
-for tool in ngspice verilator iverilog signoff; do
+for tool in ngspice verilator iverilog openroad yosys signoff; do
   command -v "$tool" >/dev/null 2>&1 || { echo "install: $tool is missing from PATH" >&2; exit 1; }
 done
 echo "install: done"
