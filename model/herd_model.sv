@@ -1,0 +1,156 @@
+// HERD real-number model
+
+`timescale 1ns/1ps
+
+module herd_model #(
+    // time step of the state update
+    parameter real TIME_STEP_NS = 0.1,
+
+    // feedback network
+    parameter real RF_OHM = 34.65e3,
+    parameter real RIN_OHM = 8.08e3,
+    parameter real RSOURCE_OHM = 500.0,
+    parameter real SHORT_SWITCH_OHM = 10.0,
+    parameter real SUM_SWITCH_OHM = 150.0,
+
+    // open-loop amplifier: A0 (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2))
+    parameter real A0 = 562.0,
+    parameter real P1_HZ = 180.0e3,
+    parameter real P2_HZ = 60.0e6,
+    parameter real Z_HZ = 200.0e6,
+    parameter real SLEW_V_PER_US = 110.0,
+    parameter real SWING_V = 1.1,
+    parameter real COMPRESSION = 0.0,
+
+    // offset trim
+    parameter real LSB_V = 0.29e-3,
+    parameter real BIT0_LSB = 1.0,
+    parameter real BIT1_LSB = 2.0,
+    parameter real BIT2_LSB = 4.0,
+    parameter real BIT3_LSB = 8.0,
+    parameter real BIT4_LSB = 16.0,
+    parameter real BIT5_LSB = 32.0,
+    parameter real CENTRE_LSB = 0.5,
+    parameter real HALF_LSB = 0.5,
+
+    // comparator
+    parameter real COMPARATOR_OFFSET_V = 0.0,
+
+    // common mode and supply
+    parameter real VOCM_V = 0.598,
+    parameter real IDD_A = 0.46e-3
+) (
+    input  real        vinp,
+    input  real        vinn,
+    input  real        offset_v,
+    input  logic [5:0] trim,
+    input  logic       short_inputs,
+    input  logic       fb_open,
+    input  logic       half,
+    input  logic       strobe,
+    output real        voutp,
+    output real        voutn,
+    output logic       comp,
+    output real        idd
+);
+
+  localparam real PI = 3.141592653589793;
+  localparam real DT = TIME_STEP_NS * 1.0e-9;
+  localparam real WP1 = 2.0 * PI * P1_HZ;
+  localparam real WP2 = 2.0 * PI * P2_HZ;
+  localparam real WZ = 2.0 * PI * Z_HZ;
+  localparam real SLEW = SLEW_V_PER_US * 1.0e6;
+
+  // feedback factors with the source in the loop and with the pins joined
+  localparam real RLOOP = RIN_OHM + RSOURCE_OHM;
+  localparam real BETA = RLOOP / (RLOOP + RF_OHM);
+  localparam real FEED = RF_OHM / (RLOOP + RF_OHM);
+  localparam real BETA_SHORT = RIN_OHM / (RIN_OHM + RF_OHM);
+  localparam real FEED_SHORT = RF_OHM / (RIN_OHM + RF_OHM);
+
+  // share of the second pole's output that passes the zero at once
+  localparam real ZERO_SHARE = P2_HZ / Z_HZ;
+  localparam real P2_DECAY = 1.0 - $exp(-WP2 * DT);
+
+  real integrator;
+  real lagged;
+  real vod;
+  real vsource;
+  real vpins;
+  real vid;
+  real trim_lsb;
+  real drive;
+  real rate;
+
+  // Compress the gain toward the swing limits
+  function automatic real stage_out(input real level);
+    real ratio;
+    ratio = level / SWING_V;
+    return level * (1.0 - COMPRESSION * ratio * ratio);
+  endfunction
+
+  // Sum the DAC currents, X1P minus X1N, in LSB
+  function automatic real dac_lsb(input logic [5:0] code, input logic half_on);
+    real total;
+    total = 0.5 * ((code[0] === 1'b1) ? BIT0_LSB : -BIT0_LSB)
+          + 0.5 * ((code[1] === 1'b1) ? BIT1_LSB : -BIT1_LSB)
+          + 0.5 * ((code[2] === 1'b1) ? BIT2_LSB : -BIT2_LSB)
+          + 0.5 * ((code[3] === 1'b1) ? BIT3_LSB : -BIT3_LSB)
+          + 0.5 * ((code[4] === 1'b1) ? BIT4_LSB : -BIT4_LSB)
+          + 0.5 * ((code[5] === 1'b1) ? BIT5_LSB : -BIT5_LSB)
+          - CENTRE_LSB;
+    if (half_on === 1'b1) total = total - HALF_LSB;
+    return total;
+  endfunction
+
+  initial begin
+    integrator = 0.0;
+    lagged = 0.0;
+    vod = 0.0;
+    comp = 1'b0;
+    voutp = VOCM_V;
+    voutn = VOCM_V;
+    idd = IDD_A;
+  end
+
+  always #(TIME_STEP_NS) begin
+    // Apply the input switches
+    vsource = vinp - vinn;
+    if (short_inputs === 1'b1)
+      vpins = vsource * SHORT_SWITCH_OHM / (SHORT_SWITCH_OHM + 2.0 * RSOURCE_OHM);
+    else
+      vpins = vsource;
+
+    // Form the OTA input from the network, the offset and the trim
+    // Current steered into X1P pulls OUTP down, so the trim enters with a negative sign.
+    trim_lsb = dac_lsb(trim, half);
+    if (fb_open === 1'b1)
+      vid = vpins * SUM_SWITCH_OHM / (SUM_SWITCH_OHM + 2.0 * RIN_OHM);
+    else if (short_inputs === 1'b1)
+      vid = FEED_SHORT * vpins - BETA_SHORT * vod;
+    else
+      vid = FEED * vsource - BETA * vod;
+    vid = vid + FEED * offset_v - LSB_V * trim_lsb;
+
+    // Integrate the first stage with its slew limit
+    drive = A0 * vid;
+    rate = WP1 * (drive - integrator);
+    if (rate > SLEW) rate = SLEW;
+    if (rate < -SLEW) rate = -SLEW;
+    integrator = integrator + rate * DT;
+    if (integrator > SWING_V) integrator = SWING_V;
+    if (integrator < -SWING_V) integrator = -SWING_V;
+
+    // Pass the second pole and the zero
+    lagged = lagged + (integrator - lagged) * P2_DECAY;
+    vod = stage_out(ZERO_SHARE * integrator + (1.0 - ZERO_SHARE) * lagged);
+
+    voutp = VOCM_V + 0.5 * vod;
+    voutn = VOCM_V - 0.5 * vod;
+    idd = IDD_A;
+  end
+
+  // Decide on the rising strobe
+  always @(posedge strobe) comp <= (voutp - voutn + COMPARATOR_OFFSET_V) > 0.0;
+
+endmodule

@@ -1,0 +1,1 @@
+.TIME_STEP_NS(0.1)
