@@ -12,12 +12,14 @@ module herd_model #(
     parameter real RSOURCE_OHM = 500.0,
     parameter real SHORT_SWITCH_OHM = 10.0,
     parameter real SUM_SWITCH_OHM = 150.0,
+    parameter real INPUT_POLE_HZ = 17.5e6,
 
-    // open-loop amplifier: A0 (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2))
-    parameter real A0 = 562.0,
-    parameter real P1_HZ = 180.0e3,
-    parameter real P2_HZ = 60.0e6,
-    parameter real Z_HZ = 200.0e6,
+    // open-loop amplifier: A0 (1 + s/wz) exp(-s td) / ((1 + s/wp1) (1 + s/wp2))
+    parameter real A0 = 559.0,
+    parameter real P1_HZ = 154.0e3,
+    parameter real P2_HZ = 11.2e6,
+    parameter real Z_HZ = 20.1e6,
+    parameter real DELAY_NS = 2.0,
     parameter real SLEW_V_PER_US = 110.0,
     parameter real SWING_V = 1.1,
     parameter real COMPRESSION = 0.0,
@@ -71,6 +73,10 @@ module herd_model #(
   // share of the second pole's output that passes the zero at once
   localparam real ZERO_SHARE = P2_HZ / Z_HZ;
   localparam real P2_DECAY = 1.0 - $exp(-WP2 * DT);
+  // The update reads the output of the previous step, which is one step of delay already
+  localparam int DELAY_STEPS = (DELAY_NS > 1.5 * TIME_STEP_NS) ? $rtoi(DELAY_NS / TIME_STEP_NS - 0.5) : 0;
+  localparam int HISTORY = 1024;
+  localparam real INPUT_DECAY = 1.0 - $exp(-2.0 * PI * INPUT_POLE_HZ * DT);
 
   real integrator;
   real lagged;
@@ -78,9 +84,12 @@ module herd_model #(
   real vsource;
   real vpins;
   real vid;
+  real forward;
   real trim_lsb;
   real drive;
   real rate;
+  real history[HISTORY];
+  int head;
 
   // Compress the gain toward the swing limits
   function automatic real stage_out(input real level);
@@ -105,9 +114,13 @@ module herd_model #(
 
   initial begin
     integrator = 0.0;
+    forward = 0.0;
     lagged = 0.0;
     vod = 0.0;
     comp = 1'b0;
+    head = 0;
+    for (int index = 0; index < HISTORY; index++) history[index] = 0.0;
+    if (DELAY_STEPS >= HISTORY) $fatal(1, "DELAY_NS spans more than %0d steps", HISTORY - 1);
     voutp = VOCM_V;
     voutn = VOCM_V;
     idd = IDD_A;
@@ -122,15 +135,18 @@ module herd_model #(
       vpins = vsource;
 
     // Form the OTA input from the network, the offset and the trim
+    // The lead capacitor across Rf makes the source's path to the summing node lag the
+    // feedback path, so the source's share passes its own pole.
     // Current steered into X1P pulls OUTP down, so the trim enters with a negative sign.
-    trim_lsb = dac_lsb(trim, half);
     if (fb_open === 1'b1)
-      vid = vpins * SUM_SWITCH_OHM / (SUM_SWITCH_OHM + 2.0 * RIN_OHM);
+      forward = forward + (vpins * SUM_SWITCH_OHM / (SUM_SWITCH_OHM + 2.0 * RIN_OHM) - forward) * INPUT_DECAY;
     else if (short_inputs === 1'b1)
-      vid = FEED_SHORT * vpins - BETA_SHORT * vod;
+      forward = forward + (FEED_SHORT * vpins - forward) * INPUT_DECAY;
     else
-      vid = FEED * vsource - BETA * vod;
-    vid = vid + FEED * offset_v - LSB_V * trim_lsb;
+      forward = forward + (FEED * vsource - forward) * INPUT_DECAY;
+    trim_lsb = dac_lsb(trim, half);
+    vid = forward + FEED * offset_v - LSB_V * trim_lsb;
+    if (fb_open !== 1'b1) vid = vid - ((short_inputs === 1'b1) ? BETA_SHORT : BETA) * vod;
 
     // Integrate the first stage with its slew limit
     drive = A0 * vid;
@@ -141,9 +157,11 @@ module herd_model #(
     if (integrator > SWING_V) integrator = SWING_V;
     if (integrator < -SWING_V) integrator = -SWING_V;
 
-    // Pass the second pole and the zero
+    // Pass the second pole, the zero and the excess delay
     lagged = lagged + (integrator - lagged) * P2_DECAY;
-    vod = stage_out(ZERO_SHARE * integrator + (1.0 - ZERO_SHARE) * lagged);
+    history[head] = stage_out(ZERO_SHARE * integrator + (1.0 - ZERO_SHARE) * lagged);
+    vod = history[(head + HISTORY - DELAY_STEPS) % HISTORY];
+    head = (head + 1) % HISTORY;
 
     voutp = VOCM_V + 0.5 * vod;
     voutn = VOCM_V - 0.5 * vod;

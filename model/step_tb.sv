@@ -13,8 +13,8 @@ module step_tb;
   real level;
   logic comp;
   real vod[SAMPLES];
-  real vlow, vhigh, band, settle_ns, error;
-  int count;
+  string path;
+  int file;
 
   herd_model #(
 `include "herd_params.vh"
@@ -48,32 +48,13 @@ module step_tb;
       vod[index] = voutp - voutn;
     end
 
-    // Average the levels over the last 90 ns of each half
-    vlow = 0.0;
-    vhigh = 0.0;
-    count = 0;
-    for (int index = 9000; index < 9900; index++) begin
-      vlow += vod[index];
-      vhigh += vod[index + 10000];
-      count++;
-    end
-    vlow /= count;
-    vhigh /= count;
-
-    // Find the last exit from the 0.1% band
-    band = 0.001 * (vhigh - vlow);
-    if (band < 0.0) band = -band;
-    settle_ns = 0.0;
-    for (int index = 10000; index < SAMPLES; index++) begin
-      error = vod[index] - vhigh;
-      if (error < 0.0) error = -error;
-      if (error > band) settle_ns = (index + 1) * STEP_NS - STEP_AT_NS;
-    end
-
-    $display("model_vlow = %.6f", vlow);
-    $display("model_vhigh = %.6f", vhigh);
-    $display("model_gain = %.6f", (vhigh - vlow) / 0.2);
-    $display("settle_model_ns = %.3f", settle_ns);
+    // Write the differential output for the settling measurement
+    if (!$value$plusargs("wave=%s", path)) path = "model_step.dat";
+    file = $fopen(path, "w");
+    $fdisplay(file, "time vod");
+    for (int index = 0; index < SAMPLES; index++)
+      $fdisplay(file, "%.4e %.9e", (index + 1.5) * STEP_NS * 1.0e-9, vod[index]);
+    $fclose(file);
     $finish;
   end
 
