@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+"""HERD model linearity records"""
+
+import argparse
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+ADC_BITS = 10
+ADC_RANGE_V = 1.0
+SAMPLE_RATE = 10e6
+SINE_CYCLES = 401
+HARMONICS = range(2, 6)
+
+
+def parameter_text(params, step_ns):
+    """Return the override list with the linearity time step in place of the fitted one."""
+    lines = [line.strip().rstrip(",") for line in Path(params).read_text().splitlines() if line.strip()]
+    lines = [line for line in lines if not line.startswith(".TIME_STEP_NS")]
+    if any(not re.fullmatch(r"\.[A-Z0-9_]+\([-+0-9.eE]+\)", line) for line in lines):
+        raise ValueError(f"{params} is not a list of parameter overrides")
+    return ",\n".join(lines + [f".TIME_STEP_NS({step_ns})"]) + "\n"
+
+
+def run_records(params, step_ns):
+    """Run the model's ramp and sine in Icarus and return both records."""
+    with tempfile.TemporaryDirectory() as work:
+        work = Path(work)
+        (work / "herd_params.vh").write_text(parameter_text(params, step_ns))
+        binary = work / "linearity.vvp"
+        out = work / "linearity.dat"
+        for args in (
+            ["iverilog", "-g2012", "-I", str(work), "-o", str(binary),
+             str(MODEL / "herd_model.sv"), str(MODEL / "linearity_tb.sv")],
+            ["vvp", "-n", str(binary), f"+out={out}"],
+        ):
+            print(f"running {args[0]}", flush=True)
+            result = subprocess.run(args, cwd=work, capture_output=True, text=True)
+            if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+                raise RuntimeError(f"{args[0]} failed: {result.stdout}{result.stderr}")
+        rows = [line.split() for line in out.read_text().splitlines()[1:]]
+    records = {}
+    for name in ("ramp", "sine"):
+        records[name] = np.array([[float(row[1]), float(row[2])] for row in rows if row[0] == name])
+        if records[name].shape[0] < 100:
+            raise RuntimeError(f"the {name} record is too short")
+    return records
+
+
+def ramp_inl(record):
+    """Return the driver's INL over the ramp, in LSB of the 10-bit ADC, against the best line."""
+    source, output = record[:, 0], record[:, 1]
+    slope, offset = np.polyfit(source, output, 1)
+    residual = output - (slope * source + offset)
+    lsb = ADC_RANGE_V / 2**ADC_BITS
+    return np.max(np.abs(residual)) / lsb, slope
+
+
+def quantise(output):
+    """Sample as the 10-bit ADC over its differential range."""
+    lsb = ADC_RANGE_V / 2**ADC_BITS
+    codes = np.clip(np.round(output / lsb), -(2 ** (ADC_BITS - 1)), 2 ** (ADC_BITS - 1) - 1)
+    return codes * lsb
+
+
+def spectrum_figures(output):
+    """Return THD and SINAD in dB of a coherent record."""
+    count = len(output)
+    power = np.abs(np.fft.rfft(output - np.mean(output))) ** 2
+    fundamental = power[SINE_CYCLES]
+    harmonic_bins = []
+    for order in HARMONICS:
+        alias = (order * SINE_CYCLES) % count
+        harmonic_bins.append(min(alias, count - alias))
+    harmonics = sum(power[index] for index in harmonic_bins)
+    rest = np.sum(power[1:]) - fundamental
+    return 10 * np.log10(harmonics / fundamental), 10 * np.log10(fundamental / rest)
+
+
+def write_page(path, run, params, step_ns, figures):
+    inl, slope, thd_model, sinad_model, thd_adc, sinad_adc = figures
+    fin = SINE_CYCLES * SAMPLE_RATE / 4096
+    text = f"""Linearity records
+=================
+
+The records on this page come from the real-number model alone, not from the transistors. The
+model was run with the parameters that the model bench fitted at the typical corner in {run}
+(``{params}``), with a time step of {step_ns} ns. The model contains the fitted open-loop gain, two
+poles, a zero and an excess delay of the loop, the source path's lag, a slew limit, a hard limit of
+the open-loop swing and the feedback ratio. Its output stage has no fitted compression yet
+(``COMPRESSION`` is 0), so the figures below show the model's own integration and the 10-bit
+quantisation, and they do not show the distortion of the transistors. The THD row of the
+specification is judged on the transistors by the thd bench.
+
+The source drives a 10-bit ADC that samples at 10 MS/s over a differential range of 1 V (LSB
+0.98 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Figure
+     - Value
+   * - Ramp of the source from -0.1 V to 0.1 V over 205 us, 2048 samples
+     - INL of the driver against the best line
+     - {inl:.3g} LSB of the ADC
+   * - Same ramp
+     - Gain of the best line
+     - {slope:.5f} V/V
+   * - Sine of 0.1 V amplitude at the source (0.8 Vpp at the output), {fin / 1e3:.1f} kHz, 4096 samples
+     - THD of the model's output, unquantised
+     - {thd_model:.1f} dBc
+   * - Same sine
+     - SINAD of the model's output, unquantised
+     - {sinad_model:.1f} dB
+   * - Same sine, sampled by the 10-bit ADC
+     - THD
+     - {thd_adc:.1f} dBc
+   * - Same sine, sampled by the 10-bit ADC
+     - SINAD
+     - {sinad_adc:.1f} dB
+
+You can rebuild this page with ``make linearity``, which runs the model bench at the typical corner
+first and then these records.
+"""
+    Path(path).write_text(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the model's linearity records")
+    parser.add_argument("--params", default=str(MODEL / "typical" / "herd_params.vh"),
+                        help="parameter overrides, as the model bench writes them")
+    parser.add_argument("--run", required=True, help="words that name the run that wrote the parameters")
+    parser.add_argument("--step-ns", type=float, default=0.5)
+    parser.add_argument("--out", default=str(ROOT / "doc" / "linearity.rst"))
+    args = parser.parse_args(argv)
+    try:
+        records = run_records(args.params, args.step_ns)
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"linearity failed: {error}", file=sys.stderr)
+        return 1
+    inl, slope = ramp_inl(records["ramp"])
+    output = records["sine"][:, 1]
+    thd_model, sinad_model = spectrum_figures(output)
+    thd_adc, sinad_adc = spectrum_figures(quantise(output))
+    figures = (inl, slope, thd_model, sinad_model, thd_adc, sinad_adc)
+    params = Path(args.params).resolve()
+    try:
+        params = params.relative_to(ROOT)
+    except ValueError:
+        pass
+    write_page(args.out, args.run, params, args.step_ns, figures)
+    for name, value in zip(["inl_lsb", "gain", "thd_model_dbc", "sinad_model_db", "thd_adc_dbc", "sinad_adc_db"], figures):
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
