@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_BENCHES = loop cmstep step powerup release_low system
 CROSSING_CORES = 3
 
-.PHONY: all deps build sweeps sizing cosim system plots crossings layout rules layout-png test check signoff clean
+.PHONY: all deps build sweeps sizing cosim system logic plots crossings layout rules layout-png test check signoff clean
 
 all: deps build system
 
@@ -53,6 +53,10 @@ layout-png: build/layout/herd_ota.gds
 # whole-IP system bench at the typical corner
 system: cosim
 	$(SIGNOFF) sim signoff/herd.toml system --corner tt
+
+# self-checking trim search bench around the model, and the reset test, in Icarus
+logic:
+	$(SIGNOFF) sim signoff/herd.toml logic
 
 # datasheet curves from the step and loop benches at tt
 # A missed row (a0 is on the pending list) ends signoff sim with an error, so only a missing
