@@ -26,6 +26,8 @@ module herd_trim_sar_tb;
   real        idd;
 
   real        lsb_v;
+  real        feed;
+  real        bit_weight[6];
   int         failures = 0;
   int         case_errors;
   string      case_name;
@@ -63,17 +65,28 @@ module herd_trim_sar_tb;
       .idd         (idd)
   );
 
-  // Code that cancels an offset, rounded to the nearer step and held inside the range
-  function automatic int expected_code(input real offset);
-    real position;
-    position = offset / lsb_v + 32.0;
-    if (position < 0.0) return 0;
-    if (position > 63.0) return 63;
-    return $rtoi($floor(position + 0.5));
+  // Trim in LSB at the OTA input, X1P minus X1N, with the half-LSB cell dumped
+  function automatic real trim_lsb(input int code);
+    real total;
+    total = -model.CENTRE_LSB;
+    for (int bit_index = 0; bit_index < 6; bit_index++)
+      total += (code & (1 << bit_index)) ? 0.5 * bit_weight[bit_index] : -0.5 * bit_weight[bit_index];
+    return total;
   endfunction
 
+  // Offset left at the source by a held code
   function automatic real expected_residual(input real offset, input int code);
-    return offset - lsb_v * (code - 32);
+    return offset - model.LSB_V * trim_lsb(code) / feed;
+  endfunction
+
+  // Code that leaves the least offset, which saturates at either end of the range
+  function automatic int expected_code(input real offset);
+    int best;
+    best = 0;
+    for (int code = 1; code < 64; code++) begin
+      if ($abs(expected_residual(offset, code)) < $abs(expected_residual(offset, best))) best = code;
+    end
+    return best;
   endfunction
 
   task automatic drive_source(input real differential);
@@ -299,7 +312,11 @@ module herd_trim_sar_tb;
 
   initial begin
     #1;
-    lsb_v = model.TRIM_LSB_V;
+    // Refer the model's LSB to the source through its feedback network
+    feed = model.RF_OHM / (model.RF_OHM + model.RIN_OHM + model.RSOURCE_OHM);
+    lsb_v = model.LSB_V / feed;
+    bit_weight = '{model.BIT0_LSB, model.BIT1_LSB, model.BIT2_LSB, model.BIT3_LSB, model.BIT4_LSB,
+                   model.BIT5_LSB};
     $display("herd_trim_sar_tb: LSB %0.4f mV at the source, clock %0.1f MHz", lsb_v * 1e3,
              1e3 / CLOCK_PERIOD_NS);
     check_expectation();

@@ -2,7 +2,17 @@
 `timescale 1ns/1ps
 
 module herd_model #(
-    parameter real TRIM_LSB_V = 0.3625e-3,
+    parameter real RF_OHM = 34.0e3,
+    parameter real RIN_OHM = 8.0e3,
+    parameter real RSOURCE_OHM = 500.0,
+    parameter real LSB_V = 0.29e-3,
+    parameter real BIT0_LSB = 1.0,
+    parameter real BIT1_LSB = 2.0,
+    parameter real BIT2_LSB = 4.0,
+    parameter real BIT3_LSB = 8.0,
+    parameter real BIT4_LSB = 16.0,
+    parameter real BIT5_LSB = 32.0,
+    parameter real CENTRE_LSB = 0.5,
     parameter real COMPARATOR_OFFSET_V = 0.0
 ) (
     input  real        vinp,
