@@ -11,10 +11,10 @@ ibias 0 ibias pwl(0 0 1u 10u)
 * It holds cal_level differential while the search runs (zero unless a row sets it), returns to
 * zero before the trimmed offset is read, then holds +0.1 V and -0.1 V for the gain.
 .param cal_level=0
-vsp srcp 0 pwl(0 0.2 3.15u 0.2 3.151u {0.2 + cal_level/2} 23u {0.2 + cal_level/2} 23.001u 0.2
-+ 24u 0.2 24.001u 0.25 26u 0.25 26.001u 0.15)
-vsn srcn 0 pwl(0 0.2 3.15u 0.2 3.151u {0.2 - cal_level/2} 23u {0.2 - cal_level/2} 23.001u 0.2
-+ 24u 0.2 24.001u 0.15 26u 0.15 26.001u 0.25)
+vsp srcp 0 pwl(0 0.2 3.15u 0.2 3.151u {0.2 + cal_level/2} 25u {0.2 + cal_level/2} 25.001u 0.2
++ 26u 0.2 26.001u 0.25 28u 0.25 28.001u 0.15)
+vsn srcn 0 pwl(0 0.2 3.15u 0.2 3.151u {0.2 - cal_level/2} 25u {0.2 - cal_level/2} 25.001u 0.2
++ 26u 0.2 26.001u 0.15 28u 0.15 28.001u 0.25)
 rsp srcp inp 500
 rsn srcn inn 500
 
@@ -34,7 +34,7 @@ cln outn 0 2p
 
 .control
 save v(vdd) v(outp) v(outn) v(done) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5)
-tran 10n 28u
+tran 10n 30u
 let vdiff = v(outp) - v(outn)
 
 * preset every measure so that a failed one is not read as a number
@@ -60,20 +60,20 @@ meas tran supply_start_v find v(vdd) at=3.1u
 meas tran untrimmed_v avg vdiff from=2.5u to=3.1u
 
 * offset and held code after DONE
-meas tran supply_v find v(vdd) at=23.95u
-meas tran done_v find v(done) at=23.95u
-meas tran trimmed_v avg vdiff from=23.4u to=23.95u
-meas tran t0_v find v(xdut.t0) at=23.95u
-meas tran t1_v find v(xdut.t1) at=23.95u
-meas tran t2_v find v(xdut.t2) at=23.95u
-meas tran t3_v find v(xdut.t3) at=23.95u
-meas tran t4_v find v(xdut.t4) at=23.95u
-meas tran t5_v find v(xdut.t5) at=23.95u
+meas tran supply_v find v(vdd) at=25.95u
+meas tran done_v find v(done) at=25.95u
+meas tran trimmed_v avg vdiff from=25.4u to=25.95u
+meas tran t0_v find v(xdut.t0) at=25.95u
+meas tran t1_v find v(xdut.t1) at=25.95u
+meas tran t2_v find v(xdut.t2) at=25.95u
+meas tran t3_v find v(xdut.t3) at=25.95u
+meas tran t4_v find v(xdut.t4) at=25.95u
+meas tran t5_v find v(xdut.t5) at=25.95u
 
 * gain from the two held source levels
-meas tran supply_end_v find v(vdd) at=27.95u
-meas tran high_v avg vdiff from=25.4u to=25.95u
-meas tran low_v avg vdiff from=27.4u to=27.95u
+meas tran supply_end_v find v(vdd) at=29.95u
+meas tran high_v avg vdiff from=27.4u to=27.95u
+meas tran low_v avg vdiff from=29.4u to=29.95u
 
 * report the figures
 if supply_start_v > -1e29 & untrimmed_v > -1e29

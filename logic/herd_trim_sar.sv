@@ -23,6 +23,18 @@ module herd_trim_sar (
   phase_t     phase, phase_next;
   logic [5:0] trial, trial_next;
   logic [5:0] code, code_next;
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  // Synchronise the reset release
+  // RST_N comes from the system and is asynchronous to CLK, so it clears every flop at once but
+  // reaches them released only through two flops, two clock cycles later.
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
 
   // Choose the next phase
   always_comb begin
@@ -51,8 +63,8 @@ module herd_trim_sar (
 
   // Register the state and the outputs
   // Every output comes straight from a flop so that no decode glitch reaches a switch or the DAC.
-  always_ff @(posedge CLK or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(posedge CLK or negedge reset_n) begin
+    if (!reset_n) begin
       phase   <= IDLE;
       trial   <= 6'b100000;
       code    <= 6'b000000;
@@ -73,8 +85,8 @@ module herd_trim_sar (
 
   // Raise the strobe half a cycle into integration
   // Clocking it on the falling edge leaves half a cycle for the comparator to latch before the decision edge.
-  always_ff @(negedge CLK or negedge RST_N) begin
-    if (!RST_N) STROBE <= 1'b0;
+  always_ff @(negedge CLK or negedge reset_n) begin
+    if (!reset_n) STROBE <= 1'b0;
     else STROBE <= FB_OPEN;
   end
 

@@ -5,10 +5,10 @@ module herd_trim_sar_reset_tb;
 
   localparam int SEED = 20261;
 
-  // Every flop of the search and RST_N itself start unknown
+  // RST_N starts unknown, like every flop of the search
+  logic       rst_n;
   logic       clk = 1'b0;
   logic       clock_on = 1'b0;
-  logic       rst_n;
   logic       comp = 1'b0;
   logic [5:0] trim;
   logic       short_inputs;

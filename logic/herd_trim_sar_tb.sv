@@ -10,8 +10,8 @@ module herd_trim_sar_tb;
   localparam logic [5:0] MID_CODE = 6'b100000;
 
   // RST_N starts unknown, as from the system at power-up, so that its first assertion is an edge
-  logic       clk = 1'b0;
   logic       rst_n;
+  logic       clk = 1'b0;
   logic       comp;
   logic [5:0] trim;
   logic       short_inputs;
