@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_BENCHES = loop cmstep step powerup release_low system
 CROSSING_CORES = 3
 
-.PHONY: all deps build sweeps sizing cosim system plots area crossings layout rules layout-png flow test check signoff clean
+.PHONY: all deps build sweeps sizing cosim system logic model linearity plots area crossings layout rules layout-png flow test check signoff clean
 
 all: deps build system
 
@@ -60,6 +60,10 @@ flow:
 # whole-IP system bench at the typical corner
 system: cosim
 	$(SIGNOFF) sim signoff/herd.toml system --corner tt
+
+# self-checking trim search bench around the model, and the reset test, in Icarus
+logic:
+	$(SIGNOFF) sim signoff/herd.toml logic
 
 # datasheet curves from the benches at tt
 # A missed row (a0 is on the pending list) ends signoff sim with an error, so only a missing

@@ -1,0 +1,39 @@
+// Model that ends the simulation part way through the first case
+`timescale 1ns/1ps
+
+module herd_model #(
+    parameter real RF_OHM = 34.0e3,
+    parameter real RIN_OHM = 8.0e3,
+    parameter real RSOURCE_OHM = 500.0,
+    parameter real LSB_V = 0.29e-3,
+    parameter real BIT0_LSB = 1.0,
+    parameter real BIT1_LSB = 2.0,
+    parameter real BIT2_LSB = 4.0,
+    parameter real BIT3_LSB = 8.0,
+    parameter real BIT4_LSB = 16.0,
+    parameter real BIT5_LSB = 32.0,
+    parameter real CENTRE_LSB = 0.5,
+    parameter real COMPARATOR_OFFSET_V = 0.0
+) (
+    input  real        vinp,
+    input  real        vinn,
+    input  real        offset_v,
+    input  logic [5:0] trim,
+    input  logic       short_inputs,
+    input  logic       fb_open,
+    input  logic       half,
+    input  logic       strobe,
+    output real        voutp,
+    output real        voutn,
+    output logic       comp,
+    output real        idd
+);
+
+  assign voutp = 0.6;
+  assign voutn = 0.6;
+  assign comp = 1'b0;
+  assign idd = 0.0;
+
+  initial #10000 $finish;
+
+endmodule
