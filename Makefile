@@ -65,6 +65,17 @@ system: cosim
 logic:
 	$(SIGNOFF) sim signoff/herd.toml logic
 
+# model fitted from the block simulations at tt, against the transistors
+model: layout
+	$(SIGNOFF) sim signoff/herd.toml model --corner tt
+
+# long linearity records on the model fitted at tt, recorded in doc/ whether they pass or not
+MODEL_RUN = build/signoff/herd.sim.model/spec/model/tt
+
+linearity: model
+	$(PYTHON) model/linearity.py --params $(MODEL_RUN)/herd_params.vh --out doc/linearity.rst \
+	  --run "the run of make linearity on commit $$(git rev-parse --short HEAD)"
+
 # datasheet curves from the benches at tt
 # A missed row (a0 is on the pending list) ends signoff sim with an error, so only a missing
 # data file stops the plots.
@@ -75,6 +86,7 @@ plots: cosim layout
 	$(SIGNOFF) sim signoff/herd.toml loop --corner tt --samples 0 || test -s build/signoff/herd.sim.loop/spec/loop/tt/loop_gain.dat
 	$(SIGNOFF) sim signoff/herd.toml thd --corner tt --samples 0
 	$(SIGNOFF) sim signoff/herd.toml system --corner tt --samples 20 -j $(PLOT_CORES)
+	$(SIGNOFF) sim signoff/herd.toml model --corner tt
 	$(PYTHON) doc/plot_curves.py
 
 # area of the drawn core and the estimate for the rest

@@ -220,3 +220,25 @@ Trim logic and co-simulation
 **A missing measure window read as zero.** When a system run stopped early, ``meas avg`` over a window
 past its end returned 0 instead of failing, and the gain printed as 0. Every measure is now preset, and a
 ``find`` at the end of each window shows that the run got there before a figure is printed.
+
+**The trim search released its reset straight from RST_N.** RST_N comes from the system with no relation
+to CLK, so a release close to a rising edge could leave some flops in reset and others running. The SAR
+now takes RST_N through two flops: assertion still clears every flop at once, and the release reaches
+the search two cycles later. DONE now rises at the 22nd rising edge after RST_N rises, and the system
+bench reads the held code and the gain 2 us later than before.
+
+**A full-scale source still moves a decision near a code boundary.** With the model at its tt fit, a
+0.1 V source held through the search and an offset 0.1 LSB from a boundary, the logic bench holds the
+neighbouring code. The 1 mV that SW_SHORT leaves at the pins reaches the output four times over in the
+closed-loop preset, and the half-cycle open-loop ramp does not always overcome it. The search ends at
+-0.6 LSB (-0.24 mV at the source) instead of +0.4 LSB, inside the 0.6 mV of the offset_fullscale_source
+row, so no fix went in. The case stays in the logic bench as a listed miss.
+
+Real-number model
+-----------------
+
+**The model's 1 MHz distortion was 20 dB too high.** The compression fitted from the closed-loop chord
+gains at 0.4 V and 0.6 V was first applied to the stage output, which scales the gain-bandwidth as well,
+and the 1 MHz sine gave -62.6 dBc against -82.3 dBc from the transistors. The loss of DC gain at large
+swing comes from the output conductance, so the model now lets the first stage's loss grow with the
+swing and leaves the gain-bandwidth to Cc. The same fit then gives -87.4 dBc.

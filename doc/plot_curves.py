@@ -143,12 +143,43 @@ def plot_offsets(path, out):
     print(f"plot_curves: wrote {out}")
 
 
+def settling_error(time, vod, step_at, before, after):
+    """Return the time after the edge and the error in percent of the step."""
+    initial = np.mean(vod[(time > before[0]) & (time < before[1])])
+    final = np.mean(vod[(time > after[0]) & (time < after[1])])
+    window = (time > step_at - 20e-9) & (time < step_at + 300e-9)
+    return (time[window] - step_at) * 1e9, (vod[window] - final) / (final - initial) * 100
+
+
+def plot_model(folder, out):
+    folder = Path(folder)
+    time, vod = read_columns(folder / "model_step.dat", ["time", "vod"])
+    model = settling_error(time, vod, 1e-6, (0.9e-6, 0.99e-6), (1.9e-6, 1.99e-6))
+    time, vod, _, _, _ = read_columns(folder / "tran.dat", ["time", "vod", "vcm", "vsum", "idd"])
+    transistors = settling_error(time, vod, 9.5e-6, (9.4e-6, 9.49e-6), (10.4e-6, 10.49e-6))
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=80)
+    axis.plot(*transistors, color="tab:blue", label="transistors, OTA core extracted")
+    axis.plot(*model, color="tab:orange", linestyle="--", label="real-number model")
+    axis.axhline(0.1, color="gray", linestyle=":")
+    axis.axhline(-0.1, color="gray", linestyle=":")
+    axis.set_ylim(-1.0, 1.0)
+    axis.set_xlabel("time after the input edge (ns)")
+    axis.set_ylabel("error (% of step)")
+    axis.set_title("0.8 Vpp step, model against transistors, tt")
+    axis.legend()
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"plot_curves: wrote {out}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--step", default="build/signoff/herd.sim.step/spec/step/tt/step_response.dat")
     parser.add_argument("--loop", default="build/signoff/herd.sim.loop/spec/loop/tt/loop_gain.dat")
     parser.add_argument("--thd", default="build/signoff/herd.sim.thd/spec/thd/tt/thd_wave.dat")
     parser.add_argument("--system", default="build/signoff/herd.sim.system/spec/values.csv")
+    parser.add_argument("--model", default="build/signoff/herd.sim.model/spec/model/tt")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
 
@@ -157,6 +188,7 @@ def main(argv=None):
     plot_loop(args.loop, Path(args.out) / "loop_tt.png")
     plot_spectrum(args.thd, Path(args.out) / "thd_tt.png")
     plot_offsets(args.system, Path(args.out) / "offset_tt.png")
+    plot_model(args.model, Path(args.out) / "model_step_tt.png")
     return 0
 
 

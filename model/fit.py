@@ -13,6 +13,9 @@ FIT_SCALE_HZ = 1.0e6
 # Weight of the feedback network's DC ratio in the model's 34 kOhm and 8 kOhm leg
 SOURCE_OHM = 500.0
 
+# Open-loop swing over which the model's compression is written
+SWING_V = 1.1
+
 # DAC codes of the transient, in the order in which they are held
 DAC_CODES = [32, 0, 1, 2, 4, 8, 16, 63]
 
@@ -206,6 +209,22 @@ def shorted_ratio(levels):
     return (1 - beta) / beta
 
 
+def compression(small, large, a0, feed, swing=SWING_V):
+    """Fit the growth of the first stage's loss with the swing from chord gains at two amplitudes.
+
+    small and large are (amplitude, gain) pairs. The model's first stage settles where
+    A0 vid = v (1 + c (v/S)^2), so inside the loop 1/G = a + (1 + c v^2/S^2) / (A0 feed), where a
+    holds the feedback factor, and c follows from the slope of 1/G against v^2.
+    """
+    (v_small, g_small), (v_large, g_large) = small, large
+    if not 0 < v_small < v_large:
+        raise FitError("the compression needs two rising output amplitudes")
+    if g_small <= 0 or g_large <= 0:
+        raise FitError("a chord gain for the compression is not positive")
+    slope = (1.0 / g_large - 1.0 / g_small) / (v_large**2 - v_small**2)
+    return slope * swing**2 * a0 * feed
+
+
 def fit(loop_path, tran_path, f_max_factor=6.0):
     """Fit every model parameter from the loop and transient outputs."""
     columns = ["frequency", "loop_re", "loop_im", "beta_re", "beta_im", "closed_re", "closed_im"]
@@ -244,6 +263,15 @@ def fit(loop_path, tran_path, f_max_factor=6.0):
     rin = SOURCE_OHM * ratio / (ratio_short - ratio)
     rf = ratio * (rin + SOURCE_OHM)
 
+    # Compare the chord gains at 0.6 V and 0.4 V output
+    plus_large = window_mean(time, tran["vod"], 7.9e-6, 7.99e-6)
+    minus_large = window_mean(time, tran["vod"], 8.4e-6, 8.49e-6)
+    minus_small = window_mean(time, tran["vod"], 9.4e-6, 9.49e-6)
+    plus_small = window_mean(time, tran["vod"], 10.4e-6, 10.49e-6)
+    small = ((plus_small - minus_small) / 2, (plus_small - minus_small) / 0.2)
+    large = ((plus_large - minus_large) / 2, (plus_large - minus_large) / 0.3)
+    squeeze = compression(small, large, a0, rf / (rf + rin + SOURCE_OHM))
+
     slew = peak_slope(time, tran["vod"], 8.0e-6, 8.3e-6, 0.5e-9)
     settle, low, high = settle_time(time, tran["vod"], 9.5e-6, (9.4e-6, 9.49e-6), (10.4e-6, 10.49e-6))
 
@@ -258,6 +286,7 @@ def fit(loop_path, tran_path, f_max_factor=6.0):
         "rf_ohm": rf,
         "rin_ohm": rin,
         "slew_v_per_s": slew,
+        "compression": squeeze,
         "lsb_v": lsb,
         "weights": weights,
         "dnl_lsb": dnl,
@@ -280,6 +309,8 @@ def parameter_lines(result):
         ("RF_OHM", result["rf_ohm"]),
         ("RIN_OHM", result["rin_ohm"]),
         ("SLEW_V_PER_US", result["slew_v_per_s"] * 1e-6),
+        ("SWING_V", SWING_V),
+        ("COMPRESSION", result["compression"]),
         ("LSB_V", result["lsb_v"]),
     ]
     pairs += [(f"BIT{bit}_LSB", weight) for bit, weight in enumerate(result["weights"])]
@@ -301,6 +332,7 @@ def figures(result):
         ("rf_kohm", result["rf_ohm"] / 1e3),
         ("rin_kohm", result["rin_ohm"] / 1e3),
         ("slew_v_per_us", result["slew_v_per_s"] / 1e6),
+        ("compression", result["compression"]),
         ("lsb_mv", result["lsb_v"] * 1e3),
         ("dac_dnl_lsb", result["dnl_lsb"]),
         ("idd_ma", result["idd_a"] * 1e3),

@@ -2,30 +2,32 @@
 
 `timescale 1ns/1ps
 
+// The defaults are the model bench's fit at tt, rounded, on which the logic bench runs. The model
+// bench and the linearity records override them with the fit at their own corner.
 module herd_model #(
     // time step of the state update
     parameter real TIME_STEP_NS = 0.1,
 
     // feedback network
-    parameter real RF_OHM = 34.65e3,
-    parameter real RIN_OHM = 8.08e3,
+    parameter real RF_OHM = 35.08e3,
+    parameter real RIN_OHM = 8.18e3,
     parameter real RSOURCE_OHM = 500.0,
     parameter real SHORT_SWITCH_OHM = 10.0,
     parameter real SUM_SWITCH_OHM = 150.0,
-    parameter real INPUT_POLE_HZ = 17.5e6,
+    parameter real INPUT_POLE_HZ = 18.1e6,
 
     // open-loop amplifier: A0 (1 + s/wz) exp(-s td) / ((1 + s/wp1) (1 + s/wp2))
     parameter real A0 = 559.0,
     parameter real P1_HZ = 154.0e3,
-    parameter real P2_HZ = 11.2e6,
-    parameter real Z_HZ = 20.1e6,
-    parameter real DELAY_NS = 2.0,
-    parameter real SLEW_V_PER_US = 110.0,
+    parameter real P2_HZ = 11.9e6,
+    parameter real Z_HZ = 21.8e6,
+    parameter real DELAY_NS = 1.9,
+    parameter real SLEW_V_PER_US = 47.9,
     parameter real SWING_V = 1.1,
-    parameter real COMPRESSION = 0.0,
+    parameter real COMPRESSION = 0.14,
 
     // offset trim
-    parameter real LSB_V = 0.29e-3,
+    parameter real LSB_V = 0.318e-3,
     parameter real BIT0_LSB = 1.0,
     parameter real BIT1_LSB = 2.0,
     parameter real BIT2_LSB = 4.0,
@@ -91,13 +93,6 @@ module herd_model #(
   real history[HISTORY];
   int head;
 
-  // Compress the gain toward the swing limits
-  function automatic real stage_out(input real level);
-    real ratio;
-    ratio = level / SWING_V;
-    return level * (1.0 - COMPRESSION * ratio * ratio);
-  endfunction
-
   // Sum the DAC currents, X1P minus X1N, in LSB
   function automatic real dac_lsb(input logic [5:0] code, input logic half_on);
     real total;
@@ -149,8 +144,10 @@ module herd_model #(
     if (fb_open !== 1'b1) vid = vid - ((short_inputs === 1'b1) ? BETA_SHORT : BETA) * vod;
 
     // Integrate the first stage with its slew limit
+    // The stage's loss grows with the swing, as the output conductance of both stages rises, so
+    // the DC gain falls at large outputs while the gain-bandwidth stays that of Cc.
     drive = A0 * vid;
-    rate = WP1 * (drive - integrator);
+    rate = WP1 * (drive - integrator * (1.0 + COMPRESSION * (integrator / SWING_V) ** 2));
     if (rate > SLEW) rate = SLEW;
     if (rate < -SLEW) rate = -SLEW;
     integrator = integrator + rate * DT;
@@ -159,7 +156,7 @@ module herd_model #(
 
     // Pass the second pole, the zero and the excess delay
     lagged = lagged + (integrator - lagged) * P2_DECAY;
-    history[head] = stage_out(ZERO_SHARE * integrator + (1.0 - ZERO_SHARE) * lagged);
+    history[head] = ZERO_SHARE * integrator + (1.0 - ZERO_SHARE) * lagged;
     vod = history[(head + HISTORY - DELAY_STEPS) % HISTORY];
     head = (head + 1) % HISTORY;
 

@@ -83,20 +83,41 @@ def spectrum_figures(output):
     return 10 * np.log10(harmonics / fundamental), 10 * np.log10(fundamental / rest)
 
 
+def status(value, low, high):
+    return "met" if low <= value <= high else "missed"
+
+
 def write_page(path, run, params, step_ns, figures):
     inl, slope, thd_model, sinad_model, thd_adc, sinad_adc = figures
     fin = SINE_CYCLES * SAMPLE_RATE / 4096
+    rows = [
+        ("Ramp of the source from -0.1 V to 0.1 V over 205 us, 2048 samples",
+         "INL of the driver against the best line (LSB of the ADC)", f"{inl:.3g}", "at most 0.5 (project)",
+         status(inl, 0.0, 0.5)),
+        ("Same ramp", "Gain of the best line (V/V)", f"{slope:.5f}", "3.96 to 4.04", status(slope, 3.96, 4.04)),
+        (f"Sine of 0.1 V amplitude at the source (0.8 Vpp at the output), {fin / 1e3:.1f} kHz, 4096 samples",
+         "THD of the model's output, unquantised (dBc)", f"{thd_model:.1f}", "at most -60",
+         status(thd_model, -1e9, -60.0)),
+        ("Same sine", "SINAD of the model's output, unquantised (dB)", f"{sinad_model:.1f}", "reported only",
+         "reported"),
+        ("Same sine, sampled by the 10-bit ADC", "THD (dBc)", f"{thd_adc:.1f}", "at most -60",
+         status(thd_adc, -1e9, -60.0)),
+        ("Same sine, sampled by the 10-bit ADC", "SINAD (dB)", f"{sinad_adc:.1f}",
+         "at least 59 (project), against 60.0 for ideal quantisation", status(sinad_adc, 59.0, 1e9)),
+    ]
+    table = "".join(f"   * - {record}\n     - {figure}\n     - {value}\n     - {limit}\n     - {state}\n"
+                    for record, figure, value, limit, state in rows)
     text = f"""Linearity records
 =================
 
 The records on this page come from the real-number model alone, not from the transistors. The
-model was run with the parameters that the model bench fitted at the typical corner in {run}
-(``{params}``), with a time step of {step_ns} ns. The model contains the fitted open-loop gain, two
-poles, a zero and an excess delay of the loop, the source path's lag, a slew limit, a hard limit of
-the open-loop swing and the feedback ratio. Its output stage has no fitted compression yet
-(``COMPRESSION`` is 0), so the figures below show the model's own integration and the 10-bit
-quantisation, and they do not show the distortion of the transistors. The THD row of the
-specification is judged on the transistors by the thd bench.
+parameters are those that the model bench fitted at the typical corner in {run}
+(``{params}``), and the model ran with a time step of {step_ns} ns. The model contains the fitted
+open-loop gain, two poles, a zero and an excess delay of the loop, the source path's lag, a slew limit,
+the feedback ratio and a first-stage loss that grows with the swing, fitted from the closed-loop chord
+gains at 0.4 V and 0.6 V output. Other distortion of the transistors, such as that of the input pair and
+of the feedback switches, is not in the model, so the THD row of the specification is judged on the
+transistors by the thd bench.
 
 The source drives a 10-bit ADC that samples at 10 MS/s over a differential range of 1 V (LSB
 0.98 mV).
@@ -107,29 +128,27 @@ The source drives a 10-bit ADC that samples at 10 MS/s over a differential range
    * - Record
      - Figure
      - Value
-   * - Ramp of the source from -0.1 V to 0.1 V over 205 us, 2048 samples
-     - INL of the driver against the best line
-     - {inl:.3g} LSB of the ADC
-   * - Same ramp
-     - Gain of the best line
-     - {slope:.5f} V/V
-   * - Sine of 0.1 V amplitude at the source (0.8 Vpp at the output), {fin / 1e3:.1f} kHz, 4096 samples
-     - THD of the model's output, unquantised
-     - {thd_model:.1f} dBc
-   * - Same sine
-     - SINAD of the model's output, unquantised
-     - {sinad_model:.1f} dB
-   * - Same sine, sampled by the 10-bit ADC
-     - THD
-     - {thd_adc:.1f} dBc
-   * - Same sine, sampled by the 10-bit ADC
-     - SINAD
-     - {sinad_adc:.1f} dB
-
+     - Limit
+     - Status
+{table}
 You can rebuild this page with ``make linearity``, which runs the model bench at the typical corner
-first and then these records.
+first and then these records. A run that fails writes its error here in place of the table.
 """
     Path(path).write_text(text)
+
+
+def write_failure(path, run, error):
+    Path(path).write_text(f"""Linearity records
+=================
+
+The linearity records of the real-number model failed in {run}, so no figure is recorded.
+
+The error was::
+
+    {error}
+
+You can rebuild this page with ``make linearity``.
+""")
 
 
 def main(argv=None):
@@ -144,6 +163,7 @@ def main(argv=None):
         records = run_records(args.params, args.step_ns)
     except (OSError, RuntimeError, ValueError) as error:
         print(f"linearity failed: {error}", file=sys.stderr)
+        write_failure(args.out, args.run, str(error).replace("\n", " "))
         return 1
     inl, slope = ramp_inl(records["ramp"])
     output = records["sine"][:, 1]

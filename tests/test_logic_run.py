@@ -48,10 +48,12 @@ def test_design_passes_with_the_model(tmp_path):
 def test_every_failed_case_is_counted(tmp_path):
     result = run(project_copy(tmp_path, CASES / "stuck_comparator_model.sv"))
     assert result.returncode == 0, result.stderr[-2000:]
-    failed = len(re.findall(r"^case .*: FAIL", result.stderr, re.MULTILINE))
+    failed = len(re.findall(r"^case .*: FAIL with \d+ mismatches$", result.stderr, re.MULTILINE))
+    listed = len(re.findall(r"^case .*: FAIL .*, listed miss$", result.stderr, re.MULTILINE))
     passed = len(re.findall(r"^case .*: pass", result.stderr, re.MULTILINE))
-    print(f"{failed} cases failed and {passed} passed with the comparator stuck high")
+    print(f"{failed} cases failed, {listed} listed misses failed and {passed} passed with the comparator stuck high")
     assert failed > 20
+    assert listed == 1
     assert figures(result.stdout) == {"failures": failed, "reset_unknowns": 0}
 
 

@@ -113,6 +113,28 @@ def test_dac_wrong_sign_fails():
         fit.dac_weights(levels, 559.0)
 
 
+def closed_loop_gain(amplitude, a0, beta, feed, squeeze):
+    """Solve the model's static loop for the chord gain at an output amplitude."""
+    drive = amplitude * (1 + squeeze * (amplitude / fit.SWING_V) ** 2)
+    source = (drive / a0 + beta * amplitude) / feed
+    return amplitude / source
+
+
+@pytest.mark.parametrize("squeeze", [0.15, 0.0, -0.05])
+def test_compression_known_answer(squeeze):
+    a0, beta, feed = 559.0, 0.198, 0.80
+    print(f"recovering a compression of {squeeze} from two chord gains")
+    small = (0.4, closed_loop_gain(0.4, a0, beta, feed, squeeze))
+    large = (0.6, closed_loop_gain(0.6, a0, beta, feed, squeeze))
+    assert fit.compression(small, large, a0, feed) == pytest.approx(squeeze, abs=1e-6)
+
+
+def test_compression_needs_rising_amplitudes():
+    print("refusing the amplitudes in the wrong order")
+    with pytest.raises(fit.FitError):
+        fit.compression((0.6, 4.0), (0.4, 4.001), 559.0, 0.8)
+
+
 def test_missing_file_fails():
     print("refusing a missing loop table")
     with pytest.raises(fit.FitError):
