@@ -1,47 +1,39 @@
 HERD datasheet
 ==============
 
-HERD is a fully differential ADC driver for the 10-bit diagnostics ADC of an optical-transceiver chip on
-IHP SG13G2. It has a closed-loop gain of 4 from the source's open-circuit voltage, drives 2 pF per side at
-a 0.6 V output common mode, and trims its own input offset at start-up. It uses sg13_lv devices only and
-works from 1.08 V to 1.32 V and from -40 C to 95 C.
+HERD is a fully differential ADC driver with a closed-loop gain of 4 and a self-trimmed input offset.
+You place it between a 1 kOhm differential source and the 10-bit diagnostics ADC of an
+optical-transceiver chip on IHP SG13G2. It drives 2 pF per side at a 0.6 V output common mode, settles
+a 0.8 Vpp step to 0.1% in 114 ns at worst, and trims its own input offset to within 0.6 mV at start-up.
+It uses sg13_lv devices only and works from 1.08 V to 1.32 V and from -40 C to 95 C.
 
-Every figure on this page comes from ngspice through ``signoff run`` in the CI run that the README's
-results table names (commit 7e97170). The OTA core (``herd_ota``) is simulated from its extracted layout,
-and the bias, trim DAC, comparator, switches and feedback network from their schematics with junction
-areas and estimated wire loads. No figure here comes from the real-number model, which does not exist
-yet.
+Block diagram
+-------------
 
-Design
-------
+::
 
-The amplifier is a two-stage Miller OTA. The first stage is a PMOS pair at gm/Id 19 with source
-degeneration (gm1 Rdeg = 0.5, so Gm1 = gm1/1.5 = 0.47 mS), an 80 uA PMOS tail and NMOS loads lengthened
-to 8 um for open-loop gain. A quarter-scale replica of the tail, Rdeg and pair, with its gates on the
-summing nodes, sets 37.5 of the 40 uA in each load, so the loads follow the tail. The second stage is an
-NMOS common-source driver with PMOS loads at 150 uA a side and 0.7 pF Miller capacitors with nulling
-resistors. VBP is held to VDD by a 4 pF capacitor.
+                Rin 8k (rppd)                 Rf 34k (rppd) with lead Cf, SW_FB at the summing node
+     INP o--+---/\/\/---+-------------------------/\/\/---------------------+
+            |           |SNP    +---------------------------------+         |
+         SW_SHORT    SW_SUM --->| stage 1: PMOS pair, Rdeg, tail  |  Cc     |
+            |           |SNN    | NMOS loads <-- TRIM DAC (6 bit) |--||--+  |
+     INN o--+---/\/\/---+------>| stage 2: NMOS CS, PMOS loads    |------+--o OUTP / OUTN
+                                | CMFB: rhigh sense, amp -> loads |            |
+     VOCM o-------------------->+---------------------------------+            |
+     IBIAS o--> bias mirror --> tail, loads, CMFB, DAC           StrongARM <---+
+     CLK, RST_N o--> trim SAR (SystemVerilog) --> TRIM[5:0], SHORT, FB_OPEN, STROBE, DONE
 
-The common-mode loop senses the outputs with an rhigh divider of ratio 1/2 whose capacitors make it a lag
-network, compares the result with VOCM divided by an equal network in a PMOS pair, and drives the rest of
-each first-stage load through a one-finger CMO diode. A cross mirror takes 6/7 of the reference side's
-current out of that diode, so the transconductance into the loads is 3.7 times the pair's. The lag
-network remembers the state of a power-up. Diode clamps drain the sense divider into the outputs when it
-lies far above them, and a detector on the reference side's current charges it from VDD when the loop
-reads the outputs as far too low.
+The amplifier is a two-stage Miller OTA. The first stage is a source-degenerated PMOS pair with NMOS
+loads, and the second stage is an NMOS common-source driver with PMOS loads and 0.7 pF Miller
+capacitors. A common-mode loop senses the outputs with an rhigh divider, compares them with VOCM and
+drives part of each first-stage load. The gain is set by rppd resistors: Rin is 8 kOhm, Rf is 34 kOhm
+with a short trim segment, and the 500 Ohm per side of the source counts as part of Rin, so you must
+drive HERD from a 1 kOhm differential source for a gain of 4. A 0.32 pF lead capacitor across each Rf
+cancels the lag of the resistor line.
 
-The feedback network is made of 2 kOhm rppd units of 223 um2 each. Rin is 4 units and Rf is 17 units plus
-a trim segment of about 360 Ohm, and the 500 Ohm per side of the source is part of the input resistance. A 0.32 pF
-cap_cmim lead capacitor across each Rf cancels the lag of the distributed rppd line. SW_FB in series with
-each Rf and an always-on device of four times its width in each Rin path keep the gain ratio with the
-switches in.
-
-At start-up SW_SHORT joins the input pins and a successive-approximation search sets the 6-bit trim DAC.
-Each bit is tried with the loop closed, the loop is then opened for one clock cycle while SW_SUM shorts
-the summing nodes, and a StrongARM comparator reads the sign of the open-loop output at the middle of
-that cycle. A half-LSB cell is steered against the code during the search and removed when it ends, so
-the search rounds to the nearer code. The SAR is synthesisable SystemVerilog and runs in ngspice through
-d_cosim with Verilator.
+At start-up a successive-approximation search sets a 6-bit current DAC that is steered into the
+first-stage loads. A StrongARM comparator reads the sign of the open-loop output, so its own offset is
+divided by the open-loop gain.
 
 Pins
 ----
@@ -57,7 +49,7 @@ Pins
      - 1.08 V to 1.32 V
    * - INP, INN
      - input
-     - from a 1 kOhm differential source at 0.2 V common mode
+     - from a 1 kOhm differential source (500 Ohm per side) at 0.2 V common mode
    * - OUTP, OUTN
      - output
      - to the ADC, 2 pF per side, 0.8 Vpp differential full scale
@@ -72,13 +64,386 @@ Pins
      - 1 MHz calibration clock
    * - RST_N
      - input
-     - low holds the mid code with the loop closed, rising starts the calibration
+     - low holds the mid code with the loop closed, rising starts the calibration, asynchronous to CLK
    * - DONE
      - output
      - high once the trim code is held
 
-Calibration sequence
+Operating conditions
 --------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - supply
+     - 1.08 V to 1.32 V
+   * - temperature
+     - -40 C to 95 C
+   * - source
+     - 1 kOhm differential, 0.2 V common mode, up to 0.1 V differential (0.8 Vpp at the output)
+   * - load
+     - 2 pF per side
+   * - VOCM
+     - 0.6 V
+   * - IBIAS
+     - 10 uA
+   * - CLK during calibration
+     - 1 MHz
+   * - source during calibration
+     - zero differential (see Calibration)
+
+The corners of the characteristics below are tt (typical devices, 1.2 V, 27 C), slow (ss, 1.08 V,
+-40 C, worst-case resistors and capacitors) and fast (ff, 1.32 V, 95 C, best-case resistors and
+capacitors). The corner crossings that the ranges allow, run outside CI, are in ``crossings.rst``.
+
+Electrical characteristics
+--------------------------
+
+Each figure below comes from the CI run named under the table. The source column says where the
+figure comes from. "Extracted OTA" means that the OTA core (both stages and the CMFB) is simulated
+from its extracted layout and the bias, trim DAC, comparator, switches and feedback network from their
+schematics, with junction areas and estimated wire loads. "Model" means the real-number model with its
+parameters fitted at the same corner. Mismatch rows cover 20 fixed seeds at each corner named. The
+limits are the specification's unless marked as the project's own.
+
+.. results-table-start
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Source
+     - Run
+     - Status
+   * - 0.1% settling of a 0.8 Vpp differential output step (settle)
+     - at most 250 ns
+     - 100.2
+     - 113.7
+     - 113.7
+     - extracted OTA
+     - step bench, CI run of eed2eca
+     - met
+   * - differential loop phase margin (pm_dm)
+     - at least 55 deg
+     - 57.14
+     - 64.89
+     - 71.65
+     - extracted OTA
+     - loop bench, CI run of eed2eca
+     - met
+   * - common-mode loop phase margin (pm_cm)
+     - at least 45 deg
+     - 51.21
+     - 59.74
+     - 63.87
+     - extracted OTA
+     - loop bench, CI run of eed2eca
+     - met
+   * - closed-loop gain from the source's open-circuit voltage (1% error) (gain)
+     - 3.96 to 4.04 V/V
+     - 3.974
+     - 4.003
+     - 4.029
+     - extracted OTA
+     - step bench, CI run of eed2eca
+     - met
+   * - output common mode (vocm)
+     - 585 to 615 mV
+     - 597.4
+     - 598.2
+     - 598.2
+     - extracted OTA
+     - step bench, CI run of eed2eca
+     - met
+   * - THD at 1 MHz and 0.8 Vpp differential output (thd)
+     - at most -60 dBc
+     - -82.32
+     - -82.32
+     - -78.44
+     - extracted OTA
+     - thd bench, CI run of eed2eca
+     - met
+   * - input offset after the start-up trim, every sample (offset_trimmed)
+     - -0.6 to 0.6 mV
+     - -0.1958
+     - 
+     - 0.2341
+     - extracted OTA
+     - system bench, CI run of eed2eca
+     - met
+   * - supply current (idd)
+     - at most 1.2 mA
+     - 0.4605
+     - 0.4605
+     - 0.4605
+     - extracted OTA
+     - step bench, CI run of eed2eca
+     - met
+   * - closed-loop gain after start-up calibration, whole IP (function_tt)
+     - 3.96 to 4.04 V/V
+     - 4.003
+     - 4.003
+     - 4.003
+     - extracted OTA
+     - system bench, CI run of eed2eca
+     - met
+   * - closed-loop gain after start-up calibration, whole IP (function)
+     - 3.96 to 4.04 V/V
+     - 3.974
+     - 4.003
+     - 4.029
+     - extracted OTA
+     - system bench, CI run of eed2eca
+     - met
+   * - output common mode 2 us after the supply ramp (startup)
+     - 585 to 615 mV
+     - 591.2
+     - 599.7
+     - 599.7
+     - extracted OTA
+     - step bench, CI run of eed2eca
+     - met
+   * - model 0.1% settling time against the transistor result (model_settle)
+     - -15 to 15 %
+     - -2.28
+     - -2.28
+     - 14.3
+     - model against the extracted OTA
+     - model bench, CI run of eed2eca
+     - met
+   * - self-checking logic bench failures (logic_bench)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - RTL around the model
+     - logic bench, CI run of eed2eca
+     - met
+   * - unknown outputs after reset (logic_reset)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - RTL around the model
+     - logic bench, CI run of eed2eca
+     - met
+   * - worst setup slack, slow corner (flow_setup)
+     - at least 0 ns
+     - 49.34
+     - 49.34
+     - 49.34
+     - routed trim SAR
+     - flow bench, CI run of eed2eca
+     - met
+   * - worst hold slack, fast corner (flow_hold)
+     - at least 0 ns
+     - 0.1231
+     - 0.1231
+     - 0.1231
+     - routed trim SAR
+     - flow bench, CI run of eed2eca
+     - met
+   * - violations after detailed routing (flow_route)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - routed trim SAR
+     - flow bench, CI run of eed2eca
+     - met
+   * - input offset before trim (reported only) (offset_untrimmed)
+     - reported only
+     - -1.466
+     - 
+     - 1.534
+     - extracted OTA
+     - system bench, CI run of eed2eca
+     - reported
+   * - input-referred noise at 1 MHz, estimated from .noise (noise)
+     - at most 20 nV/rtHz, stretch
+     - 22.39
+     - 24.75
+     - 26.78
+     - extracted OTA
+     - noise bench, CI run of eed2eca
+     - missed (stretch), pending
+   * - input offset after a start-up trim with a 0.1 V differential source (offset_fullscale_source)
+     - -0.6 to 0.6 mV
+     - -0.2551
+     - 
+     - 0.1845
+     - extracted OTA
+     - system bench, CI run of eed2eca
+     - met
+   * - overshoot of the output common mode after a 10 mV step of VOCM, in percent of the output step (cm_overshoot)
+     - at most 30 %
+     - 12.17
+     - 16.18
+     - 24.98
+     - extracted OTA
+     - cmstep bench, CI run of eed2eca
+     - met
+   * - 1% settling of the output common mode after a 10 mV step of VOCM, reported as 1 ms where it rings on to the end of the run (cm_settle)
+     - at most 2000 ns
+     - 474.6
+     - 601.4
+     - 717.4
+     - extracted OTA
+     - cmstep bench, CI run of eed2eca
+     - met
+   * - output common mode within 10 mV of 600 mV, the worst of zero differential and both step levels (vocm_centred)
+     - 590 to 610 mV
+     - 597.4
+     - 598.2
+     - 598.2
+     - extracted OTA
+     - step bench, CI run of eed2eca
+     - met
+   * - output common mode within 10 mV of 600 mV at the low-supply crossing (vocm_low_supply)
+     - 590 to 610 mV
+     - 596
+     - 
+     - 596
+     - extracted OTA
+     - step bench, CI run of eed2eca
+     - met
+   * - output common mode over 20 mismatch seeds at every corner (vocm_mismatch)
+     - 585 to 615 mV
+     - 591
+     - 
+     - 604.8
+     - extracted OTA
+     - step bench, CI run of eed2eca
+     - met
+   * - output common mode 2 us after the outputs are released from VDD (startup_low_supply)
+     - 585 to 615 mV
+     - 595.6
+     - 
+     - 595.6
+     - extracted OTA
+     - step bench, CI run of eed2eca
+     - met
+   * - output common mode 2 us after a 1 us supply ramp, with the outputs free and the bias present (powerup)
+     - 585 to 615 mV
+     - 597.5
+     - 598.2
+     - 598.2
+     - extracted OTA
+     - powerup bench, CI run of eed2eca
+     - met
+   * - output common mode 2 us after outputs held at ground are released as the bias starts (release_low)
+     - 585 to 615 mV
+     - 589.7
+     - 599.1
+     - 599.1
+     - extracted OTA
+     - release_low bench, CI run of eed2eca
+     - met
+   * - closed-loop gain within 0.75% of 4 (gain_centred)
+     - 3.97 to 4.03 V/V
+     - 3.974
+     - 4.003
+     - 4.029
+     - extracted OTA
+     - step bench, CI run of eed2eca
+     - met
+   * - closed-loop gain within 0.75% of 4 at the low-supply crossing (gain_low_supply)
+     - 3.97 to 4.03 V/V
+     - 3.971
+     - 
+     - 3.971
+     - extracted OTA
+     - step bench, CI run of eed2eca
+     - met
+   * - closed-loop gain over 20 mismatch seeds (gain_mismatch)
+     - 3.97 to 4.03 V/V
+     - 3.972
+     - 
+     - 4.034
+     - extracted OTA
+     - step bench, CI run of eed2eca
+     - missed, pending
+   * - loaded open-loop DC gain of the OTA, the plan's budget for the gain error (a0)
+     - at least 60 dB
+     - 53.61
+     - 54.95
+     - 56.06
+     - extracted OTA
+     - loop bench, CI run of eed2eca
+     - missed, pending
+   * - common-mode loop gain at 10 Hz, real part with its sign, so that no inner positive loop dominates (t_cm_dc)
+     - at least 10 V/V
+     - 233
+     - 302.4
+     - 427.7
+     - extracted OTA
+     - loop bench, CI run of eed2eca
+     - met
+   * - common-mode loop gain at 10 Hz at the low-supply crossing (t_cm_dc_low_supply)
+     - at least 10 V/V
+     - 219
+     - 
+     - 219
+     - extracted OTA
+     - loop bench, CI run of eed2eca
+     - met
+   * - common-mode loop phase margin at the low-supply crossing (pm_cm_low_supply)
+     - at least 45 deg
+     - 49.63
+     - 
+     - 49.63
+     - extracted OTA
+     - loop bench, CI run of eed2eca
+     - met
+   * - differential loop phase margin at the low-supply crossing (pm_dm_low_supply)
+     - at least 55 deg
+     - 56.85
+     - 
+     - 56.85
+     - extracted OTA
+     - loop bench, CI run of eed2eca
+     - met
+   * - code held by the trim after start-up, never at either end of the range (held_code)
+     - 1 to 62
+     - 28
+     - 
+     - 37
+     - extracted OTA
+     - system bench, CI run of eed2eca
+     - met
+   * - worst error of a trim DAC bit weight, which adds to the half LSB that the search leaves (trim_weight)
+     - -0.5 to 0.5 LSB
+     - 0.004928
+     - 0.005993
+     - 0.007969
+     - schematic DAC, read by the model bench
+     - model bench, CI run of eed2eca
+     - met
+   * - 0.1% settling of a 0.8 Vpp differential output step, OTA core extracted (settle)
+     - at most 250 ns
+     - 100
+     - 113.9
+     - 113.9
+     - extracted OTA core alone
+     - step bench, CI run of eed2eca
+     - met
+
+All figures are from the CI run of commit eed2eca on a clean clone with an empty HOME (bash .ci/run), written into this table by ``doc/results.py``.
+
+.. results-table-end
+
+Calibration
+-----------
+
+Hold RST_N low until the supply and IBIAS have settled. RST_N is taken through a two-flop synchroniser,
+so you can release it at any time with respect to CLK. Two clock cycles after the release the search
+starts, and it takes three cycles a bit, MSB first.
 
 .. list-table::
    :header-rows: 1
@@ -93,22 +458,27 @@ Calibration sequence
      - 0
      - 0
      - 100000
+   * - reset release through the synchroniser
+     - 2
+     - 0
+     - 0
+     - 100000
    * - entry
      - 1
      - 1
      - 0
      - 100000
-   * - each bit, MSB first: preset
+   * - each bit, preset with the loop closed
      - 1
      - 1
      - 0
      - trial bit set, half-LSB cell on
-   * - open-loop integration, STROBE rises at mid-cycle
+   * - each bit, open-loop integration, STROBE rises at mid-cycle
      - 1
      - 1
      - 1
      - trial bit set
-   * - decision
+   * - each bit, decision
      - 1
      - 1
      - 0
@@ -119,197 +489,116 @@ Calibration sequence
      - 0
      - held, half-LSB cell off
 
-DONE rises at the 20th rising clock edge after RST_N rises, about 20 us with a 1 MHz clock. SW_SHORT
-(10 Ohm) and SW_SUM keep the source out of the trim. With a 0.1 V differential source held through the
-search, the 20 seeds at tt held the same codes as with a silent source (row offset_fullscale_source).
+DONE rises at the 22nd rising clock edge after RST_N rises, 22 us with a 1 MHz clock. While SHORT is
+high, SW_SHORT (10 Ohm) joins the input pins, and while FB_OPEN is high, SW_SUM joins the summing
+nodes. The half-LSB cell makes the search round to the nearer code, so the residual offset is at most
+half an LSB plus the error of the bit weights. The LSB is 0.40 mV at the source at tt (model bench).
 
-Performance
------------
+Keep the source at zero differential while DONE is low. A full-scale source leaves about 1 mV across
+SW_SHORT, which the closed-loop preset carries onto the output, and it can move the result by one code
+when the offset lies within about a tenth of an LSB of a code boundary. The offset after trim stays
+within the 0.6 mV of the specification in that case too (row offset_fullscale_source, and the logic
+bench's listed miss in ``signoff/pending``).
 
-The limits are the specification's. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
-resistors and capacitors) and fast (ff, 1.32 V, 95 C, bcs resistors and capacitors). Mismatch figures
-cover 20 fixed seeds at each corner named.
+Real-number model
+-----------------
+
+``model/herd_model.sv`` is a real-number SystemVerilog model of the whole IP for your system
+simulations. Its analog ports are ``real`` (``vinp``, ``vinn``, an input-referred ``offset_v``,
+``voutp``, ``voutn`` and the supply current ``idd``), and its logic ports take the trim SAR's signals
+(``trim``, ``short_inputs``, ``fb_open``, ``half``, ``strobe`` and ``comp``). It contains the open-loop gain, two
+poles, a zero and an excess delay of the loop, the slew limit, a first-stage loss that grows with the
+swing, the feedback network with its switches, the trim DAC with its bit weights and centring cells,
+the output common mode and the supply current. Its defaults are the fit at tt. The model bench fits
+every parameter at each corner from block simulations (loop gain, a closed-loop transient with the
+DAC codes and a step), writes them as ``herd_params.vh`` in its run folder, and compares the model's
+0.1% settling with the transistors' on the same 0.8 Vpp step (row model_settle, within 15%).
+
+The model settles within 15% of the transistors at every corner, but at fast its second overshoot
+(0.104% of the step against 0.086% for the transistors, read from the model bench's waveforms at fast
+with ``signoff sim`` on the code of the CI run) just touches the 0.1% band, so the settling time that
+it gives jumps to the later crossing. Use the model for long records and system timing,
+and the transistors for settling margins. The long linearity records of the model (a slow ramp and a
+1 MHz sine as the 10-bit ADC samples them) are in ``linearity.rst``.
+
+Area
+----
+
+The OTA core is drawn and measures 212.3 um by 282.4 um (59954 um2). The other analog blocks are not
+drawn yet, and their area is an estimate from ``make area``: the device footprints of each netlist times
+the ratio of drawn area to device footprint of the OTA core (3.63). The trim SAR is placed and routed
+by the kit's OpenROAD flow (``make flow``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - tt
-     - slow
-     - fast
-     - Bench
-   * - 0.1% settling, 0.8 Vpp differential step (ns)
-     - at most 250
-     - 113.7
-     - 100.2
-     - 107.8
-     - step
-   * - 0.1% settling, OTA core alone (ns)
-     - at most 250
-     - 113.9
-     - 100.0
-     - 107.8
-     - step
-   * - differential loop phase margin (deg)
-     - at least 55
-     - 64.9
-     - 71.7
-     - 57.1
-     - loop
-   * - common-mode loop phase margin (deg)
-     - at least 45
-     - 59.7
-     - 63.9
-     - 51.2
-     - loop
-   * - closed-loop gain (V/V)
-     - 3.96 to 4.04
-     - 4.0031
-     - 4.0287
-     - 3.9739
-     - step
-   * - closed-loop gain, 20 seeds (V/V)
-     - 3.97 to 4.03 (project)
-     - not required
-     - 4.0258 to 4.0345
-     - 3.9720 to 3.9767
-     - step
-   * - output common mode (mV)
-     - 585 to 615
-     - 598.2
-     - 597.4
-     - 597.5
-     - step
-   * - output common mode, 20 seeds (mV)
-     - 585 to 615 (project)
-     - 591.5 to 604.7
-     - 591.0 to 604.8
-     - 591.2 to 603.5
-     - step
-   * - output common mode 2 us after release from VDD (mV)
-     - 585 to 615
-     - 599.7
-     - 591.2
-     - 597.4
-     - step
-   * - output common mode 2 us after a 1 us supply ramp (mV)
-     - 585 to 615 (project)
-     - 598.2
-     - 598.2
-     - 597.5
-     - powerup
-   * - output common mode 2 us after release from ground (mV)
-     - 585 to 615 (project)
-     - 599.1
-     - 589.7
-     - 597.5
-     - release_low
-   * - common-mode overshoot after a 10 mV VOCM step (%)
-     - at most 30 (project)
-     - 16.2
-     - 12.2
-     - 25.0
-     - cmstep
-   * - common-mode 1% settling after a 10 mV VOCM step (ns)
-     - at most 2000 (project)
-     - 601
-     - 717
-     - 475
-     - cmstep
-   * - open-loop DC gain with real loads (dB)
-     - at least 60 (project)
-     - 55.0
-     - 56.1
-     - 53.6
-     - loop
-   * - THD at 1 MHz, 0.8 Vpp (dBc)
-     - at most -60
-     - -82.3
-     - -78.4
-     - not required
-     - thd
-   * - supply current (mA)
-     - at most 1.2
-     - 0.460
-     - not required
-     - not required
-     - step
-   * - gain after calibration, whole IP (V/V)
-     - 3.96 to 4.04
-     - 4.0031
-     - 4.0287
-     - 3.9740
-     - system
-   * - input offset after trim, 20 seeds (mV)
-     - -0.6 to 0.6
-     - -0.129 to 0.185
-     - -0.196 to 0.234
-     - not required
-     - system
-   * - input offset after trim with a full-scale source, 20 seeds (mV)
-     - -0.6 to 0.6
-     - -0.255 to 0.185
-     - not required
-     - not required
-     - system
-   * - held trim code, 20 seeds
-     - 1 to 62 (project)
-     - 29 to 36
-     - 28 to 37
-     - not required
-     - system
-   * - input offset before trim, 20 seeds (mV)
-     - reported only
-     - -1.39 to 1.51
-     - -1.47 to 1.53
-     - not required
-     - system
-   * - input-referred noise at 1 MHz (nV/rtHz), stretch
-     - at most 20
-     - 24.8
-     - 22.4
-     - 26.8
-     - noise
+   * - Block
+     - Area (um2)
+     - Source
+   * - herd_ota
+     - 59954
+     - drawn layout
+   * - herd_feedback
+     - 39743
+     - estimate
+   * - herd_bias
+     - 10591
+     - estimate
+   * - herd_trim_dac
+     - 2211
+     - estimate
+   * - herd_switches
+     - 395
+     - estimate
+   * - herd_comparator
+     - 178
+     - estimate
+   * - analog total
+     - 113073, of which 53119 estimated
+     -
+   * - herd_trim_sar
+     - 2281 of cells in a 150 um by 150 um die
+     - routed by the OpenROAD flow
 
-The open-loop DC gain with real loads stays short of the plan's 60 dB, and the gain over 20 seeds at the
-slow corner exceeds the project's 4.03 while it stays within the specification's 4.04. Both are on the
-pending list. The noise figure is an estimate from ``.noise`` with the source resistors noiseless, and
-most of it is the thermal noise of the rppd feedback network.
-
-Layout
+Curves
 ------
 
-The OTA core is drawn by ``layout/herd_ota.py`` from its netlists with the kit's PCells. It measures
-212.3 um by 282.4 um (59954 um2 in the CI run), and its extraction adds 2064 fF of wiring
-capacitance. The input pair is a common-centroid array with dummies, the degeneration resistors are
-interdigitated, and each first-stage load row holds one side only. DRC and LVS are clean in the CI run.
+The curves are drawn by ``doc/plot_curves.py`` with ``make plots``, which runs the benches at tt first.
+
+.. figure:: step_tt.png
+
+   Response to a 0.8 Vpp differential step at tt (step bench, extracted OTA). The lower trace is the
+   error against the final value, with the 0.1% band dashed.
+
+.. figure:: loop_tt.png
+
+   Differential and common-mode loop gain at tt by double injection (loop bench, extracted OTA).
+
+.. figure:: thd_tt.png
+
+   Harmonics of a 0.8 Vpp 1 MHz output at tt (thd bench, extracted OTA).
+
+.. figure:: offset_tt.png
+
+   Input offset before and after the start-up trim over 20 seeds at tt (system bench, whole IP,
+   extracted OTA).
+
+.. figure:: model_step_tt.png
+
+   Settling error of the model and of the transistors on the same 0.8 Vpp step at tt (model bench).
 
 .. figure:: herd_ota_layout.png
 
    The OTA core as drawn by ``make layout`` (picture from ``make layout-png``).
 
-Curves
-------
+.. figure:: herd_trim_sar_layout.png
 
-.. figure:: step_tt.png
+   The trim SAR after routing by ``make flow``.
 
-   Response to a 0.8 Vpp differential output step at tt (step bench, OTA core extracted). The lower trace is the
-   error against the final value, with the 0.1% band dashed.
+Open items
+----------
 
-.. figure:: loop_tt.png
-
-   Differential and common-mode loop gain at tt by double injection (loop bench, OTA core extracted).
-   The common-mode loop gain is positive at low frequency, because the replica cancels the positive
-   inner loop through Rf and the tail's output conductance. The step in its gain near 0.1 to 1 MHz is
-   the sense divider's lag network.
-
-The plots are drawn by ``doc/plot_curves.py`` from the data that the step and loop benches write, with
-``make plots``.
-
-Not yet characterised
----------------------
-
-The real-number model and the logic bench are not built yet, and the bias, trim DAC, comparator,
-switches and feedback network are not drawn. The corner crossings of the specification's ranges are
-in ``doc/crossings.rst``. ``signoff/pending`` lists each open item with its reason.
+The open-loop DC gain stays short of the plan's 60 dB, the gain over 20 seeds at slow exceeds the
+project's 4.03 while it stays within the specification's 4.04, and the noise stretch row is missed,
+because the feedback network alone gives about 18 nV/rtHz. ``signoff/pending`` lists each open item
+with its reason and best figure.

@@ -8,8 +8,8 @@ benches of the first cut at further corners, crossings and seeds gave cases C1 t
 common-mode loop that fixed them was reviewed again by a reviewer who had no part in it and who got the
 specification and the design, and who reported cases T1 to T6. The table gives each failing case, its
 severity, the fix, and the test or run that covers it. A figure named in the last column comes from the
-CI run that the README's results table names (commit 7e97170), with the OTA core extracted, at the typical
-corner unless another corner is named.
+CI run of commit 7e97170, with the OTA core extracted, at the typical corner unless another corner is
+named. The logic-bench figures come from the CI run of commit eed2eca.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +27,9 @@ corner unless another corner is named.
      - A half-LSB cell in ``herd_trim_dac`` is steered against the code during every decision and dumped
        when DONE rises, so the search rounds to the nearer code. Mid code with the half cell on gives zero
        differential current. The budget is 0.47 mV.
-     - ``offset_trimmed`` row (20 seeds at tt and slow), -0.129 to 0.185 mV at tt. The logic-bench case at
-       an offset just past a code boundary is pending with the logic bench.
+     - ``offset_trimmed`` row (20 seeds at tt and slow), -0.129 to 0.185 mV at tt. The logic bench
+       (``logic_bench`` row) runs offsets 0.53 LSB either side of mid code and 12.53 and 12.47 LSB, and each
+       ends with its residual within half an LSB of the model (0.47 LSB).
    * - R2
      - The rppd feedback resistors carry about 20 fF per unit to the substrate. Each Rf is a distributed
        RC line that costs 14 to 21 degrees at the 23 MHz crossover, so pm_dm lands near 41 to 46 degrees.
@@ -94,7 +95,9 @@ corner unless another corner is named.
        run with a full-scale source showed that the closed-loop preset still carried four times the pin
        residue onto the output, so SW_SHORT was also widened to 10 Ohm.
      - ``offset_fullscale_source`` row, 20 seeds at tt with a 0.1 V differential source held through the
-       search, -0.255 to 0.185 mV, the same codes as with a silent source.
+       search, -0.255 to 0.185 mV, the same codes as with a silent source. In the logic bench, an offset
+       0.1 LSB from a code boundary with a 0.1 V source still ends one code off (-0.6 LSB), which is a listed
+       miss in ``signoff/pending``.
    * - C1
      - Output common mode at fast with 1.08 V read 583.6 mV, and 584.9 mV with a zero differential source
        at fast. The diode-loaded CMFB amplifier had a DC gain below one from the output common mode to

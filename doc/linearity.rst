@@ -2,12 +2,12 @@ Linearity records
 =================
 
 The records on this page come from the real-number model alone, not from the transistors. The
-model was run with the parameters that the model bench fitted at the typical corner in the model bench at tt on commit 39345da
-(``build/signoff/herd.sim.model/spec/model/tt/herd_params.vh``), with a time step of 0.5 ns. The model contains the fitted open-loop gain, two
-poles, a zero and an excess delay of the loop, the source path's lag, a slew limit, the feedback ratio
-and a third-order compression of the open-loop stage, fitted from the closed-loop chord gains at
-0.4 V and 0.6 V output. Other distortion of the transistors, such as that of the input pair and of the
-feedback switches, is not in the model, so the THD row of the specification is judged on the
+parameters are those that the model bench fitted at the typical corner in the CI run of commit eed2eca
+(``/work/ci-check/build/signoff/herd/spec/model/tt/herd_params.vh``), and the model ran with a time step of 0.5 ns. The model contains the fitted
+open-loop gain, two poles, a zero and an excess delay of the loop, the source path's lag, a slew limit,
+the feedback ratio and a first-stage loss that grows with the swing, fitted from the closed-loop chord
+gains at 0.4 V and 0.6 V output. Other distortion of the transistors, such as that of the input pair and
+of the feedback switches, is not in the model, so the THD row of the specification is judged on the
 transistors by the thd bench.
 
 The source drives a 10-bit ADC that samples at 10 MS/s over a differential range of 1 V (LSB
@@ -19,24 +19,38 @@ The source drives a 10-bit ADC that samples at 10 MS/s over a differential range
    * - Record
      - Figure
      - Value
+     - Limit
+     - Status
    * - Ramp of the source from -0.1 V to 0.1 V over 205 us, 2048 samples
-     - INL of the driver against the best line
-     - 0.0276 LSB of the ADC
+     - INL of the driver against the best line (LSB of the ADC)
+     - 0.0276
+     - at most 0.5 (project)
+     - met
    * - Same ramp
-     - Gain of the best line
-     - 4.00586 V/V
+     - Gain of the best line (V/V)
+     - 4.00586
+     - 3.96 to 4.04
+     - met
    * - Sine of 0.1 V amplitude at the source (0.8 Vpp at the output), 979.0 kHz, 4096 samples
-     - THD of the model's output, unquantised
-     - -87.4 dBc
+     - THD of the model's output, unquantised (dBc)
+     - -87.4
+     - at most -60
+     - met
    * - Same sine
-     - SINAD of the model's output, unquantised
-     - 87.4 dB
+     - SINAD of the model's output, unquantised (dB)
+     - 87.4
+     - reported only
+     - reported
    * - Same sine, sampled by the 10-bit ADC
-     - THD
-     - -88.8 dBc
+     - THD (dBc)
+     - -88.8
+     - at most -60
+     - met
    * - Same sine, sampled by the 10-bit ADC
-     - SINAD
-     - 60.0 dB
+     - SINAD (dB)
+     - 60.0
+     - at least 59 (project), against 60.0 for ideal quantisation
+     - met
 
 You can rebuild this page with ``make linearity``, which runs the model bench at the typical corner
-first and then these records.
+first and then these records. A run that fails writes its error here in place of the table.

@@ -21,61 +21,63 @@ open-loop output with a StrongARM comparator.
 
 ## Results
 
-Every figure below comes from the CI run of commit 7e97170 on a clean clone with an empty HOME
-(`bash .ci/run`, which ran `signoff run` on `signoff/herd.toml`, verdict `SIGNOFF OPEN`, and on
-`signoff/herd_ota.toml`, verdict `SIGNOFF PASS`). The OTA core is simulated from its extracted layout and
-the other blocks from their schematics with junction areas and estimated wire loads. No figure comes from
-the model. The limits are the specification's, except the rows marked project, which are the project's
-own tighter rows and cases. Mismatch rows cover 20 fixed seeds at each corner named.
+<!-- results-table-start -->
+Every figure below comes from the CI run of commit eed2eca on a clean clone with an empty HOME (bash .ci/run). `signoff run signoff/herd.toml` ended `OPEN`. `signoff run signoff/herd_ota.toml` ended `PASS`.
+Min and max cover every corner and seed that the row names, and typ is the nominal run at tt. The limits are the specification's, and the rows that the specification does not name are the project's own. This table is written by `doc/results.py` from that run.
 
-| Row | Limit | tt | Worst of tt, slow, fast | Source | Status |
-|---|---|---|---|---|---|
-| settle: 0.1% settling, 0.8 Vpp differential step | at most 250 ns | 113.7 | 113.7 (tt) | extracted OTA | met |
-| pm_dm: differential loop phase margin | at least 55 deg | 64.9 | 57.1 (fast) | extracted OTA | met |
-| pm_cm: common-mode loop phase margin | at least 45 deg | 59.7 | 51.2 (fast) | extracted OTA | met |
-| gain: closed-loop gain from the source's open-circuit voltage | 3.96 to 4.04 | 4.0031 | 4.0287 (slow) | extracted OTA | met |
-| vocm: output common mode | 585 to 615 mV | 598.2 | 597.4 (slow) | extracted OTA | met |
-| startup: output common mode 2 us after the outputs are released from VDD | 585 to 615 mV | 599.7 | 591.2 (slow) | extracted OTA | met |
-| thd: THD at 1 MHz, 0.8 Vpp (tt and slow) | at most -60 dBc | -82.3 | -78.4 (slow) | extracted OTA | met |
-| idd: supply current (tt) | at most 1.2 mA | 0.460 | 0.460 (tt) | extracted OTA | met |
-| function_tt: gain after calibration, whole IP, tt | 3.96 to 4.04 | 4.0031 | 4.0031 (tt) | extracted OTA | met |
-| function: gain after calibration, whole IP | 3.96 to 4.04 | 4.0031 | 4.0287 (slow) | extracted OTA | met |
-| noise: input-referred noise at 1 MHz, stretch | at most 20 nV/rtHz | 24.8 | 26.8 (fast) | extracted OTA | missed (stretch), pending |
-| vocm_centred (project) | 590 to 610 mV | 598.2 | 597.4 (slow) | extracted OTA | met |
-| vocm_low_supply (project): fast at 1.08 V | 590 to 610 mV |  | 596.0 (fast at 1.08 V) | extracted OTA | met |
-| startup_low_supply (project): fast at 1.08 V | 585 to 615 mV |  | 595.6 (fast at 1.08 V) | extracted OTA | met |
-| powerup (project): output common mode 2 us after a 1 us supply ramp | 585 to 615 mV | 598.2 | 597.5 (fast) | extracted OTA | met |
-| release_low (project): output common mode 2 us after release from ground | 585 to 615 mV | 599.1 | 589.7 (slow) | extracted OTA | met |
-| gain_centred (project) | 3.97 to 4.03 | 4.0031 | 4.0287 (slow) | extracted OTA | met |
-| gain_low_supply (project): fast at 1.08 V | 3.97 to 4.03 |  | 3.9710 (fast at 1.08 V) | extracted OTA | met |
-| a0 (project): loaded open-loop DC gain | at least 60 dB | 55.0 | 53.6 (fast) | extracted OTA | missed, pending |
-| t_cm_dc (project): CM loop gain at 10 Hz, real part | at least 10 | 302 | 233 (fast) | extracted OTA | met |
-| t_cm_dc_low_supply (project): fast at 1.08 V | at least 10 |  | 219 (fast at 1.08 V) | extracted OTA | met |
-| pm_cm_low_supply (project): fast at 1.08 V | at least 45 deg |  | 49.6 (fast at 1.08 V) | extracted OTA | met |
-| pm_dm_low_supply (project): fast at 1.08 V | at least 55 deg |  | 56.9 (fast at 1.08 V) | extracted OTA | met |
-| cm_overshoot (project): after a 10 mV VOCM step | at most 30% | 16.2 | 25.0 (fast) | extracted OTA | met |
-| cm_settle (project): 1% after a 10 mV VOCM step | at most 2000 ns | 601 | 717 (slow) | extracted OTA | met |
-| vocm_mismatch (project): output common mode, 20 seeds | 585 to 615 mV | 591.5 to 604.7 | slow 591.0 to 604.8 , fast 591.2 to 603.5 | extracted OTA | met |
-| gain_mismatch (project): gain, 20 seeds (fast and slow) | 3.97 to 4.03 |  | fast 3.9720 to 3.9767 , slow 4.0258 to 4.0345 | extracted OTA | missed, pending |
-| offset_trimmed: input offset after trim, 20 seeds (tt and slow) | -0.6 to 0.6 mV | -0.129 to 0.185 | slow -0.196 to 0.234 | extracted OTA | met |
-| offset_untrimmed: input offset before trim, 20 seeds (tt and slow) | reported only | -1.39 to 1.51 | slow -1.47 to 1.53 | extracted OTA | reported |
-| held_code (project): trim code, 20 seeds (tt and slow) | 1 to 62 | 29 to 36 | slow 28 to 37 | extracted OTA | met |
-| offset_fullscale_source (project): offset after trim, 0.1 V source, 20 seeds (tt) | -0.6 to 0.6 mV | -0.255 to 0.185 | -0.255 to 0.185 | extracted OTA | met |
-| model_settle: model settling against the transistor result | -15% to 15% | not measured | | model | pending: model not built |
-| logic_bench: self-checking logic bench failures | at most 0 | not measured | | RTL | pending: bench not built |
-| logic_reset: unknown outputs after reset | at most 0 | not measured | | RTL | pending: test not built |
-| flow_setup: worst setup slack, slow corner | at least 0 ns | not measured | | flow | pending: flow not built |
-| flow_hold: worst hold slack, fast corner | at least 0 ns | not measured | | flow | pending: flow not built |
-| flow_route: violations after detailed routing | at most 0 | not measured | | flow | pending: flow not built |
+| Row | Limit | Min | Typ | Max | Runs | Source | Status |
+|---|---|---|---|---|---|---|---|
+| herd: settle: 0.1% settling of a 0.8 Vpp differential output step | at most 250 ns | 100.2 | 113.7 | 113.7 | 3 | extracted OTA | met |
+| herd: pm_dm: differential loop phase margin | at least 55 deg | 57.14 | 64.89 | 71.65 | 3 | extracted OTA | met |
+| herd: pm_cm: common-mode loop phase margin | at least 45 deg | 51.21 | 59.74 | 63.87 | 3 | extracted OTA | met |
+| herd: gain: closed-loop gain from the source's open-circuit voltage (1% error) | 3.96 to 4.04 V/V | 3.974 | 4.003 | 4.029 | 3 | extracted OTA | met |
+| herd: vocm: output common mode | 585 to 615 mV | 597.4 | 598.2 | 598.2 | 3 | extracted OTA | met |
+| herd: thd: THD at 1 MHz and 0.8 Vpp differential output | at most -60 dBc | -82.32 | -82.32 | -78.44 | 2 | extracted OTA | met |
+| herd: offset_trimmed: input offset after the start-up trim, every sample | -0.6 to 0.6 mV | -0.1958 |  | 0.2341 | 40 | extracted OTA | met |
+| herd: idd: supply current | at most 1.2 mA | 0.4605 | 0.4605 | 0.4605 | 1 | extracted OTA | met |
+| herd: function_tt: closed-loop gain after start-up calibration, whole IP | 3.96 to 4.04 V/V | 4.003 | 4.003 | 4.003 | 1 | extracted OTA | met |
+| herd: function: closed-loop gain after start-up calibration, whole IP | 3.96 to 4.04 V/V | 3.974 | 4.003 | 4.029 | 3 | extracted OTA | met |
+| herd: startup: output common mode 2 us after the supply ramp | 585 to 615 mV | 591.2 | 599.7 | 599.7 | 3 | extracted OTA | met |
+| herd: model_settle: model 0.1% settling time against the transistor result | -15 to 15 % | -2.28 | -2.28 | 14.3 | 3 | model against the extracted OTA | met |
+| herd: logic_bench: self-checking logic bench failures | at most 0 | 0 | 0 | 0 | 1 | RTL around the model | met |
+| herd: logic_reset: unknown outputs after reset | at most 0 | 0 | 0 | 0 | 1 | RTL around the model | met |
+| herd: flow_setup: worst setup slack, slow corner | at least 0 ns | 49.34 | 49.34 | 49.34 | 1 | routed trim SAR | met |
+| herd: flow_hold: worst hold slack, fast corner | at least 0 ns | 0.1231 | 0.1231 | 0.1231 | 1 | routed trim SAR | met |
+| herd: flow_route: violations after detailed routing | at most 0 | 0 | 0 | 0 | 1 | routed trim SAR | met |
+| herd: offset_untrimmed: input offset before trim (reported only) | reported only | -1.466 |  | 1.534 | 40 | extracted OTA | reported |
+| herd: noise: input-referred noise at 1 MHz, estimated from .noise | at most 20 nV/rtHz, stretch | 22.39 | 24.75 | 26.78 | 3 | extracted OTA | missed (stretch), pending |
+| herd: offset_fullscale_source: input offset after a start-up trim with a 0.1 V differential source | -0.6 to 0.6 mV | -0.2551 |  | 0.1845 | 20 | extracted OTA | met |
+| herd: cm_overshoot: overshoot of the output common mode after a 10 mV step of VOCM, in percent of the output step | at most 30 % | 12.17 | 16.18 | 24.98 | 3 | extracted OTA | met |
+| herd: cm_settle: 1% settling of the output common mode after a 10 mV step of VOCM, reported as 1 ms where it rings on to the end of the run | at most 2000 ns | 474.6 | 601.4 | 717.4 | 3 | extracted OTA | met |
+| herd: vocm_centred: output common mode within 10 mV of 600 mV, the worst of zero differential and both step levels | 590 to 610 mV | 597.4 | 598.2 | 598.2 | 3 | extracted OTA | met |
+| herd: vocm_low_supply: output common mode within 10 mV of 600 mV at the low-supply crossing | 590 to 610 mV | 596 |  | 596 | 1 | extracted OTA | met |
+| herd: vocm_mismatch: output common mode over 20 mismatch seeds at every corner | 585 to 615 mV | 591 |  | 604.8 | 60 | extracted OTA | met |
+| herd: startup_low_supply: output common mode 2 us after the outputs are released from VDD | 585 to 615 mV | 595.6 |  | 595.6 | 1 | extracted OTA | met |
+| herd: powerup: output common mode 2 us after a 1 us supply ramp, with the outputs free and the bias present | 585 to 615 mV | 597.5 | 598.2 | 598.2 | 3 | extracted OTA | met |
+| herd: release_low: output common mode 2 us after outputs held at ground are released as the bias starts | 585 to 615 mV | 589.7 | 599.1 | 599.1 | 3 | extracted OTA | met |
+| herd: gain_centred: closed-loop gain within 0.75% of 4 | 3.97 to 4.03 V/V | 3.974 | 4.003 | 4.029 | 3 | extracted OTA | met |
+| herd: gain_low_supply: closed-loop gain within 0.75% of 4 at the low-supply crossing | 3.97 to 4.03 V/V | 3.971 |  | 3.971 | 1 | extracted OTA | met |
+| herd: gain_mismatch: closed-loop gain over 20 mismatch seeds | 3.97 to 4.03 V/V | 3.972 |  | 4.034 | 40 | extracted OTA | missed, pending |
+| herd: a0: loaded open-loop DC gain of the OTA, the plan's budget for the gain error | at least 60 dB | 53.61 | 54.95 | 56.06 | 3 | extracted OTA | missed, pending |
+| herd: t_cm_dc: common-mode loop gain at 10 Hz, real part with its sign, so that no inner positive loop dominates | at least 10 V/V | 233 | 302.4 | 427.7 | 3 | extracted OTA | met |
+| herd: t_cm_dc_low_supply: common-mode loop gain at 10 Hz at the low-supply crossing | at least 10 V/V | 219 |  | 219 | 1 | extracted OTA | met |
+| herd: pm_cm_low_supply: common-mode loop phase margin at the low-supply crossing | at least 45 deg | 49.63 |  | 49.63 | 1 | extracted OTA | met |
+| herd: pm_dm_low_supply: differential loop phase margin at the low-supply crossing | at least 55 deg | 56.85 |  | 56.85 | 1 | extracted OTA | met |
+| herd: held_code: code held by the trim after start-up, never at either end of the range | 1 to 62 | 28 |  | 37 | 40 | extracted OTA | met |
+| herd: trim_weight: worst error of a trim DAC bit weight, which adds to the half LSB that the search leaves | -0.5 to 0.5 LSB | 0.004928 | 0.005993 | 0.007969 | 3 | schematic DAC, read by the model bench | met |
+| herd_ota: settle: 0.1% settling of a 0.8 Vpp differential output step, OTA core extracted | at most 250 ns | 100 | 113.9 | 113.9 | 3 | extracted OTA core alone | met |
+<!-- results-table-end -->
 
-The drawn core alone (`signoff/herd_ota.toml`) settles in 113.9 ns at tt, 100.0 ns at slow and 107.8 ns
-at fast (limit 250 ns), with DRC and LVS clean, an area of 59954 um2 and 2064 fF of extracted wiring.
-The figures at the corner crossings, outside CI, are in `doc/crossings.rst`.
+The logic bench also ran one listed miss, a full-scale source with an offset 0.1 LSB from a code
+boundary, which ends one code off and is kept in `signoff/pending`. The three planted faults of
+`signoff/herd.toml` and the two of `signoff/herd_ota.toml` were each caught in that run. The whole CI run
+took 42 minutes on 8 cores, of which `signoff run signoff/herd.toml` took 37.
 
 ## Getting started
 
-You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Verilator, Icarus Verilog and
-`signoff` on the PATH. Two commands do all the set-up.
+You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`,
+ngspice 45, Verilator, Icarus Verilog, OpenROAD, Yosys, KLayout's Python module and `signoff` on the PATH.
+`make check` installs the Python packages and runs the tests.
 
 | Command | What it does |
 |---|---|
@@ -83,6 +85,12 @@ You need a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Verila
 | `make check` | installs the Python packages and runs the pytest suite (`make test` runs the suite alone) |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the OTA core from its netlists into `build/layout/herd_ota.gds` with KLayout's Python module and the kit's PCells (`make rules` then measures LU.b and the wide-metal spacing on it, and `make layout-png` redraws `doc/herd_ota_layout.png`) |
+| `make model` | fits the real-number model from the block simulations at tt and compares its step with the transistors' |
+| `make linearity` | runs the model's long linearity records (a slow ramp and a 1 MHz sine sampled as the 10-bit ADC would) and writes `doc/linearity.rst`, misses and failures included |
+| `make logic` | runs the self-checking trim search bench around the model and the reset test in Icarus |
+| `make flow` | runs the trim SAR through the kit's OpenROAD flow in `/tmp/herd_flow` and redraws `doc/herd_trim_sar_layout.png` |
+| `make plots` | runs the step, loop, THD, system and model benches at tt and draws the datasheet's curves |
+| `make area` | measures the drawn core and estimates the blocks not yet drawn |
 | `make crossings` | runs the shortest bench of each block once at the corner crossings, outside CI, and writes `doc/crossings.rst` with every figure, misses and failures included |
 | `bash .ci/run` | what CI runs: install, build, tests, the layout and its own rule check, `signoff run` on each configuration, and the pending list |
 
@@ -92,9 +100,12 @@ Run one bench at one corner while you work, for example
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help` is its manual).
-`signoff/herd.toml` runs every bench in `benches/` at the typical, slow and fast corners, with herd_ota taken from its extracted layout, with a fixed-seed mismatch run
-where the specification asks for one, and holds each figure to the specification's limits in
-`signoff/herd.limits.toml`. `signoff/herd_ota.toml` checks the drawn core alone (DRC, LVS, extraction and its own settling bench against `signoff/herd_ota.limits.toml`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+`signoff/herd.toml` runs every bench in `benches/` at the typical, slow and fast corners, with herd_ota
+taken from its extracted layout and a fixed-seed mismatch run where the specification asks for one.
+It also runs the model bench at each corner, the logic bench and the OpenROAD flow of the trim SAR, and
+plants the faults of `tests/faults/` in copies of the project. It holds each figure to the
+specification's limits in `signoff/herd.limits.toml` and to the project's own rows in
+`signoff/herd.toml`. `signoff/herd_ota.toml` checks the drawn core alone (DRC, LVS, extraction and its own settling bench against `signoff/herd_ota.limits.toml`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Repository layout
@@ -103,12 +114,12 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a file |
 | `benches/` | ngspice testbenches |
-| `logic/` | trim SAR RTL and the build of its d_cosim library |
+| `logic/` | trim SAR RTL, its d_cosim build, its self-checking bench around the model and its reset test |
+| `model/` | real-number model, its parameter fit and block decks, its step and linearity testbenches |
+| `flow/` | the trim SAR's OpenROAD flow configuration, constraints and report reader |
 | `sizing/` | gm/Id sweep deck, device intent table and `gmid.py` |
 | `signoff/` | configuration, locked limits and the pending list |
-| `tests/` | pytest suite |
-| `doc/` | sizing table, design review, design notes, figures at the corner crossings |
+| `tests/` | pytest suite, its own cases in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, sizing table, design review, design notes, linearity records, figures at the corner crossings, and the generators of the curves, the area and the results tables |
 | `crossings/` | the passives-against-transistors corners that only `make crossings` runs |
 | `layout/` | the OTA core's layout script, its picture's generator and the own rule check |
-
-The model and flow folders of the plan are not populated yet (see `signoff/pending`).
