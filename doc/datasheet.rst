@@ -563,7 +563,9 @@ by the kit's OpenROAD flow (``make flow``).
 Curves
 ------
 
-The curves are drawn by ``doc/plot_curves.py`` with ``make plots``, which runs the benches at tt first.
+The curves below were drawn by ``doc/plot_curves.py`` from the waveforms that the benches wrote at tt
+in the CI run of eed2eca. ``make plots`` runs the same benches at tt with ``signoff sim`` and draws them
+again.
 
 .. figure:: step_tt.png
 
