@@ -127,7 +127,7 @@ limits are the specification's unless marked as the project's own.
      - 113.7
      - 113.7
      - extracted OTA
-     - step bench, CI run of eed2eca
+     - step bench, CI run of 7bfde73
      - met
    * - differential loop phase margin (pm_dm)
      - at least 55 deg
@@ -135,7 +135,7 @@ limits are the specification's unless marked as the project's own.
      - 64.89
      - 71.65
      - extracted OTA
-     - loop bench, CI run of eed2eca
+     - loop bench, CI run of 7bfde73
      - met
    * - common-mode loop phase margin (pm_cm)
      - at least 45 deg
@@ -143,7 +143,7 @@ limits are the specification's unless marked as the project's own.
      - 59.74
      - 63.87
      - extracted OTA
-     - loop bench, CI run of eed2eca
+     - loop bench, CI run of 7bfde73
      - met
    * - closed-loop gain from the source's open-circuit voltage (1% error) (gain)
      - 3.96 to 4.04 V/V
@@ -151,7 +151,7 @@ limits are the specification's unless marked as the project's own.
      - 4.003
      - 4.029
      - extracted OTA
-     - step bench, CI run of eed2eca
+     - step bench, CI run of 7bfde73
      - met
    * - output common mode (vocm)
      - 585 to 615 mV
@@ -159,7 +159,7 @@ limits are the specification's unless marked as the project's own.
      - 598.2
      - 598.2
      - extracted OTA
-     - step bench, CI run of eed2eca
+     - step bench, CI run of 7bfde73
      - met
    * - THD at 1 MHz and 0.8 Vpp differential output (thd)
      - at most -60 dBc
@@ -167,7 +167,7 @@ limits are the specification's unless marked as the project's own.
      - -82.32
      - -78.44
      - extracted OTA
-     - thd bench, CI run of eed2eca
+     - thd bench, CI run of 7bfde73
      - met
    * - input offset after the start-up trim, every sample (offset_trimmed)
      - -0.6 to 0.6 mV
@@ -175,7 +175,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 0.2341
      - extracted OTA
-     - system bench, CI run of eed2eca
+     - system bench, CI run of 7bfde73
      - met
    * - supply current (idd)
      - at most 1.2 mA
@@ -183,7 +183,7 @@ limits are the specification's unless marked as the project's own.
      - 0.4605
      - 0.4605
      - extracted OTA
-     - step bench, CI run of eed2eca
+     - step bench, CI run of 7bfde73
      - met
    * - closed-loop gain after start-up calibration, whole IP (function_tt)
      - 3.96 to 4.04 V/V
@@ -191,7 +191,7 @@ limits are the specification's unless marked as the project's own.
      - 4.003
      - 4.003
      - extracted OTA
-     - system bench, CI run of eed2eca
+     - system bench, CI run of 7bfde73
      - met
    * - closed-loop gain after start-up calibration, whole IP (function)
      - 3.96 to 4.04 V/V
@@ -199,7 +199,7 @@ limits are the specification's unless marked as the project's own.
      - 4.003
      - 4.029
      - extracted OTA
-     - system bench, CI run of eed2eca
+     - system bench, CI run of 7bfde73
      - met
    * - output common mode 2 us after the supply ramp (startup)
      - 585 to 615 mV
@@ -207,7 +207,7 @@ limits are the specification's unless marked as the project's own.
      - 599.7
      - 599.7
      - extracted OTA
-     - step bench, CI run of eed2eca
+     - step bench, CI run of 7bfde73
      - met
    * - model 0.1% settling time against the transistor result (model_settle)
      - -15 to 15 %
@@ -215,7 +215,7 @@ limits are the specification's unless marked as the project's own.
      - -2.28
      - 14.3
      - model against the extracted OTA
-     - model bench, CI run of eed2eca
+     - model bench, CI run of 7bfde73
      - met
    * - self-checking logic bench failures (logic_bench)
      - at most 0
@@ -223,7 +223,7 @@ limits are the specification's unless marked as the project's own.
      - 0
      - 0
      - RTL around the model
-     - logic bench, CI run of eed2eca
+     - logic bench, CI run of 7bfde73
      - met
    * - unknown outputs after reset (logic_reset)
      - at most 0
@@ -231,7 +231,7 @@ limits are the specification's unless marked as the project's own.
      - 0
      - 0
      - RTL around the model
-     - logic bench, CI run of eed2eca
+     - logic bench, CI run of 7bfde73
      - met
    * - worst setup slack, slow corner (flow_setup)
      - at least 0 ns
@@ -239,7 +239,7 @@ limits are the specification's unless marked as the project's own.
      - 49.34
      - 49.34
      - routed trim SAR
-     - flow bench, CI run of eed2eca
+     - flow bench, CI run of 7bfde73
      - met
    * - worst hold slack, fast corner (flow_hold)
      - at least 0 ns
@@ -247,7 +247,7 @@ limits are the specification's unless marked as the project's own.
      - 0.1231
      - 0.1231
      - routed trim SAR
-     - flow bench, CI run of eed2eca
+     - flow bench, CI run of 7bfde73
      - met
    * - violations after detailed routing (flow_route)
      - at most 0
@@ -255,7 +255,7 @@ limits are the specification's unless marked as the project's own.
      - 0
      - 0
      - routed trim SAR
-     - flow bench, CI run of eed2eca
+     - flow bench, CI run of 7bfde73
      - met
    * - input offset before trim (reported only) (offset_untrimmed)
      - reported only
@@ -263,7 +263,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 1.534
      - extracted OTA
-     - system bench, CI run of eed2eca
+     - system bench, CI run of 7bfde73
      - reported
    * - input-referred noise at 1 MHz, estimated from .noise (noise)
      - at most 20 nV/rtHz, stretch
@@ -271,7 +271,7 @@ limits are the specification's unless marked as the project's own.
      - 24.75
      - 26.78
      - extracted OTA
-     - noise bench, CI run of eed2eca
+     - noise bench, CI run of 7bfde73
      - missed (stretch), pending
    * - input offset after a start-up trim with a 0.1 V differential source (offset_fullscale_source)
      - -0.6 to 0.6 mV
@@ -279,7 +279,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 0.1845
      - extracted OTA
-     - system bench, CI run of eed2eca
+     - system bench, CI run of 7bfde73
      - met
    * - overshoot of the output common mode after a 10 mV step of VOCM, in percent of the output step (cm_overshoot)
      - at most 30 %
@@ -287,7 +287,7 @@ limits are the specification's unless marked as the project's own.
      - 16.18
      - 24.98
      - extracted OTA
-     - cmstep bench, CI run of eed2eca
+     - cmstep bench, CI run of 7bfde73
      - met
    * - 1% settling of the output common mode after a 10 mV step of VOCM, reported as 1 ms where it rings on to the end of the run (cm_settle)
      - at most 2000 ns
@@ -295,7 +295,7 @@ limits are the specification's unless marked as the project's own.
      - 601.4
      - 717.4
      - extracted OTA
-     - cmstep bench, CI run of eed2eca
+     - cmstep bench, CI run of 7bfde73
      - met
    * - output common mode within 10 mV of 600 mV, the worst of zero differential and both step levels (vocm_centred)
      - 590 to 610 mV
@@ -303,7 +303,7 @@ limits are the specification's unless marked as the project's own.
      - 598.2
      - 598.2
      - extracted OTA
-     - step bench, CI run of eed2eca
+     - step bench, CI run of 7bfde73
      - met
    * - output common mode within 10 mV of 600 mV at the low-supply crossing (vocm_low_supply)
      - 590 to 610 mV
@@ -311,7 +311,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 596
      - extracted OTA
-     - step bench, CI run of eed2eca
+     - step bench, CI run of 7bfde73
      - met
    * - output common mode over 20 mismatch seeds at every corner (vocm_mismatch)
      - 585 to 615 mV
@@ -319,7 +319,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 604.8
      - extracted OTA
-     - step bench, CI run of eed2eca
+     - step bench, CI run of 7bfde73
      - met
    * - output common mode 2 us after the outputs are released from VDD (startup_low_supply)
      - 585 to 615 mV
@@ -327,7 +327,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 595.6
      - extracted OTA
-     - step bench, CI run of eed2eca
+     - step bench, CI run of 7bfde73
      - met
    * - output common mode 2 us after a 1 us supply ramp, with the outputs free and the bias present (powerup)
      - 585 to 615 mV
@@ -335,7 +335,7 @@ limits are the specification's unless marked as the project's own.
      - 598.2
      - 598.2
      - extracted OTA
-     - powerup bench, CI run of eed2eca
+     - powerup bench, CI run of 7bfde73
      - met
    * - output common mode 2 us after outputs held at ground are released as the bias starts (release_low)
      - 585 to 615 mV
@@ -343,7 +343,7 @@ limits are the specification's unless marked as the project's own.
      - 599.1
      - 599.1
      - extracted OTA
-     - release_low bench, CI run of eed2eca
+     - release_low bench, CI run of 7bfde73
      - met
    * - closed-loop gain within 0.75% of 4 (gain_centred)
      - 3.97 to 4.03 V/V
@@ -351,7 +351,7 @@ limits are the specification's unless marked as the project's own.
      - 4.003
      - 4.029
      - extracted OTA
-     - step bench, CI run of eed2eca
+     - step bench, CI run of 7bfde73
      - met
    * - closed-loop gain within 0.75% of 4 at the low-supply crossing (gain_low_supply)
      - 3.97 to 4.03 V/V
@@ -359,7 +359,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 3.971
      - extracted OTA
-     - step bench, CI run of eed2eca
+     - step bench, CI run of 7bfde73
      - met
    * - closed-loop gain over 20 mismatch seeds (gain_mismatch)
      - 3.97 to 4.03 V/V
@@ -367,7 +367,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 4.034
      - extracted OTA
-     - step bench, CI run of eed2eca
+     - step bench, CI run of 7bfde73
      - missed, pending
    * - loaded open-loop DC gain of the OTA, the plan's budget for the gain error (a0)
      - at least 60 dB
@@ -375,7 +375,7 @@ limits are the specification's unless marked as the project's own.
      - 54.95
      - 56.06
      - extracted OTA
-     - loop bench, CI run of eed2eca
+     - loop bench, CI run of 7bfde73
      - missed, pending
    * - common-mode loop gain at 10 Hz, real part with its sign, so that no inner positive loop dominates (t_cm_dc)
      - at least 10 V/V
@@ -383,7 +383,7 @@ limits are the specification's unless marked as the project's own.
      - 302.4
      - 427.7
      - extracted OTA
-     - loop bench, CI run of eed2eca
+     - loop bench, CI run of 7bfde73
      - met
    * - common-mode loop gain at 10 Hz at the low-supply crossing (t_cm_dc_low_supply)
      - at least 10 V/V
@@ -391,7 +391,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 219
      - extracted OTA
-     - loop bench, CI run of eed2eca
+     - loop bench, CI run of 7bfde73
      - met
    * - common-mode loop phase margin at the low-supply crossing (pm_cm_low_supply)
      - at least 45 deg
@@ -399,7 +399,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 49.63
      - extracted OTA
-     - loop bench, CI run of eed2eca
+     - loop bench, CI run of 7bfde73
      - met
    * - differential loop phase margin at the low-supply crossing (pm_dm_low_supply)
      - at least 55 deg
@@ -407,7 +407,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 56.85
      - extracted OTA
-     - loop bench, CI run of eed2eca
+     - loop bench, CI run of 7bfde73
      - met
    * - code held by the trim after start-up, never at either end of the range (held_code)
      - 1 to 62
@@ -415,7 +415,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 37
      - extracted OTA
-     - system bench, CI run of eed2eca
+     - system bench, CI run of 7bfde73
      - met
    * - worst error of a trim DAC bit weight, which adds to the half LSB that the search leaves (trim_weight)
      - -0.5 to 0.5 LSB
@@ -423,7 +423,7 @@ limits are the specification's unless marked as the project's own.
      - 0.005993
      - 0.007969
      - schematic DAC, read by the model bench
-     - model bench, CI run of eed2eca
+     - model bench, CI run of 7bfde73
      - met
    * - 0.1% settling of a 0.8 Vpp differential output step, OTA core extracted (settle)
      - at most 250 ns
@@ -431,10 +431,10 @@ limits are the specification's unless marked as the project's own.
      - 113.9
      - 113.9
      - extracted OTA core alone
-     - step bench, CI run of eed2eca
+     - step bench, CI run of 7bfde73
      - met
 
-All figures are from the CI run of commit eed2eca on a clean clone with an empty HOME (bash .ci/run), written into this table by ``doc/results.py``.
+All figures are from the CI run of commit 7bfde73 on a clean clone with an empty HOME (bash .ci/run), written into this table by ``doc/results.py``.
 
 .. results-table-end
 
@@ -564,7 +564,7 @@ Curves
 ------
 
 The curves below were drawn by ``doc/plot_curves.py`` from the waveforms that the benches wrote at tt
-in the CI run of eed2eca. ``make plots`` runs the same benches at tt with ``signoff sim`` and draws them
+in the CI run of 7bfde73. ``make plots`` runs the same benches at tt with ``signoff sim`` and draws them
 again.
 
 .. figure:: step_tt.png

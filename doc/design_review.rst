@@ -9,7 +9,7 @@ common-mode loop that fixed them was reviewed again by a reviewer who had no par
 specification and the design, and who reported cases T1 to T6. The table gives each failing case, its
 severity, the fix, and the test or run that covers it. A figure named in the last column comes from the
 CI run of commit 7e97170, with the OTA core extracted, at the typical corner unless another corner is
-named. The logic-bench figures come from the CI run of commit eed2eca.
+named. The logic-bench figures come from the CI run of commit 7bfde73.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@ Linearity records
 =================
 
 The records on this page come from the real-number model alone, not from the transistors. The
-parameters are those that the model bench fitted at the typical corner in the CI run of commit eed2eca
+parameters are those that the model bench fitted at the typical corner in the CI run of commit 7bfde73
 (``/work/ci-check/build/signoff/herd/spec/model/tt/herd_params.vh``), and the model ran with a time step of 0.5 ns. The model contains the fitted
 open-loop gain, two poles, a zero and an excess delay of the loop, the source path's lag, a slew limit,
 the feedback ratio and a first-stage loss that grows with the swing, fitted from the closed-loop chord

@@ -22,7 +22,7 @@ open-loop output with a StrongARM comparator.
 ## Results
 
 <!-- results-table-start -->
-Every figure below comes from the CI run of commit eed2eca on a clean clone with an empty HOME (bash .ci/run). `signoff run signoff/herd.toml` ended `OPEN`. `signoff run signoff/herd_ota.toml` ended `PASS`.
+Every figure below comes from the CI run of commit 7bfde73 on a clean clone with an empty HOME (bash .ci/run). `signoff run signoff/herd.toml` ended `OPEN`. `signoff run signoff/herd_ota.toml` ended `PASS`.
 Min and max cover every corner and seed that the row names, and typ is the nominal run at tt. The limits are the specification's, and the rows that the specification does not name are the project's own. This table is written by `doc/results.py` from that run.
 
 | Row | Limit | Min | Typ | Max | Runs | Source | Status |
@@ -71,7 +71,7 @@ Min and max cover every corner and seed that the row names, and typ is the nomin
 The logic bench also ran one listed miss, a full-scale source with an offset 0.1 LSB from a code
 boundary, which ends one code off and is kept in `signoff/pending`. The three planted faults of
 `signoff/herd.toml` and the two of `signoff/herd_ota.toml` were each caught in that run. The whole CI run
-took 42 minutes on 8 cores, of which `signoff run signoff/herd.toml` took 37.
+took 32 minutes on 8 cores, of which `signoff run signoff/herd.toml` took 29.
 
 ## Getting started
 
