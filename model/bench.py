@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import fit
+import icarus
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -65,16 +66,12 @@ def run_deck(run_dir, name, header, netlist):
 
 def run_model(run_dir):
     """Run the model's step in Icarus with the fitted parameters."""
-    binary = run_dir / "step.vvp"
     wave = run_dir / "model_step.dat"
-    # Compile in the run folder, because Icarus looks for the parameter file there first.
-    compile_args = ["iverilog", "-g2012", "-I", str(run_dir), "-o", str(binary),
-                    str(MODEL / "herd_model.sv"), str(MODEL / "step_tb.sv")]
     print("running the model step", file=sys.stderr, flush=True)
-    for args in (compile_args, ["vvp", "-n", str(binary), f"+wave={wave}"]):
-        result = subprocess.run(args, cwd=run_dir, capture_output=True, text=True)
-        if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
-            fail(f"{args[0]} failed: {result.stdout}{result.stderr}")
+    try:
+        icarus.run_testbench(run_dir, "step_tb.sv", f"+wave={wave}")
+    except RuntimeError as error:
+        fail(str(error))
     data = fit.read_columns(wave, ["time", "vod"])
     settle, _, _ = fit.settle_time(
         data["time"], data["vod"], STEP_AT, (STEP_AT - 0.1e-6, STEP_AT - 0.01e-6), (2 * STEP_AT - 0.1e-6, 2 * STEP_AT - 0.01e-6)

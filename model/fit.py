@@ -263,17 +263,15 @@ def fit(loop_path, tran_path, f_max_factor=6.0):
     rin = SOURCE_OHM * ratio / (ratio_short - ratio)
     rf = ratio * (rin + SOURCE_OHM)
 
-    # Compare the chord gains at 0.6 V and 0.4 V output
-    plus_large = window_mean(time, tran["vod"], 7.9e-6, 7.99e-6)
-    minus_large = window_mean(time, tran["vod"], 8.4e-6, 8.49e-6)
-    minus_small = window_mean(time, tran["vod"], 9.4e-6, 9.49e-6)
-    plus_small = window_mean(time, tran["vod"], 10.4e-6, 10.49e-6)
-    small = ((plus_small - minus_small) / 2, (plus_small - minus_small) / 0.2)
-    large = ((plus_large - minus_large) / 2, (plus_large - minus_large) / 0.3)
-    squeeze = compression(small, large, a0, rf / (rf + rin + SOURCE_OHM))
-
     slew = peak_slope(time, tran["vod"], 8.0e-6, 8.3e-6, 0.5e-9)
     settle, low, high = settle_time(time, tran["vod"], 9.5e-6, (9.4e-6, 9.49e-6), (10.4e-6, 10.49e-6))
+
+    # Compare the chord gains at 0.6 V and 0.4 V output, the latter from the settling step
+    plus_large = window_mean(time, tran["vod"], 7.9e-6, 7.99e-6)
+    minus_large = window_mean(time, tran["vod"], 8.4e-6, 8.49e-6)
+    small = ((high - low) / 2, (high - low) / 0.2)
+    large = ((plus_large - minus_large) / 2, (plus_large - minus_large) / 0.3)
+    squeeze = compression(small, large, a0, rf / (rf + rin + SOURCE_OHM))
 
     return {
         "a0": a0,
@@ -293,7 +291,7 @@ def fit(loop_path, tran_path, f_max_factor=6.0):
         "idd_a": idd,
         "vocm_v": vocm,
         "settle_s": settle,
-        "gain": (high - low) / 0.2,
+        "gain": small[1],
     }
 
 

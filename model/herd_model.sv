@@ -62,7 +62,6 @@ module herd_model #(
   localparam real DT = TIME_STEP_NS * 1.0e-9;
   localparam real WP1 = 2.0 * PI * P1_HZ;
   localparam real WP2 = 2.0 * PI * P2_HZ;
-  localparam real WZ = 2.0 * PI * Z_HZ;
   localparam real SLEW = SLEW_V_PER_US * 1.0e6;
 
   // feedback factors with the source in the loop and with the pins joined
@@ -144,8 +143,8 @@ module herd_model #(
     if (fb_open !== 1'b1) vid = vid - ((short_inputs === 1'b1) ? BETA_SHORT : BETA) * vod;
 
     // Integrate the first stage with its slew limit
-    // The stage's loss grows with the swing, as the output conductance of both stages rises, so
-    // the DC gain falls at large outputs while the gain-bandwidth stays that of Cc.
+    // The loss grows with the swing, so that the DC gain falls at large outputs while the
+    // gain-bandwidth stays that of Cc.
     drive = A0 * vid;
     rate = WP1 * (drive - integrator * (1.0 + COMPRESSION * (integrator / SWING_V) ** 2));
     if (rate > SLEW) rate = SLEW;

@@ -3,12 +3,13 @@
 
 import argparse
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
+
+import icarus
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -33,17 +34,8 @@ def run_records(params, step_ns):
     with tempfile.TemporaryDirectory() as work:
         work = Path(work)
         (work / "herd_params.vh").write_text(parameter_text(params, step_ns))
-        binary = work / "linearity.vvp"
         out = work / "linearity.dat"
-        for args in (
-            ["iverilog", "-g2012", "-I", str(work), "-o", str(binary),
-             str(MODEL / "herd_model.sv"), str(MODEL / "linearity_tb.sv")],
-            ["vvp", "-n", str(binary), f"+out={out}"],
-        ):
-            print(f"running {args[0]}", flush=True)
-            result = subprocess.run(args, cwd=work, capture_output=True, text=True)
-            if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
-                raise RuntimeError(f"{args[0]} failed: {result.stdout}{result.stderr}")
+        icarus.run_testbench(work, "linearity_tb.sv", f"+out={out}")
         rows = [line.split() for line in out.read_text().splitlines()[1:]]
     records = {}
     for name in ("ramp", "sine"):
