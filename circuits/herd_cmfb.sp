@@ -70,7 +70,8 @@ XMDSRC SAT VBC VDD VDD sg13_lv_pmos w=2u l=2.08u ng=1 as=0.68p ad=0.68p ps=4.68u
 XMCHG VDD SAT SENSE VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak, so that SENSE does not overshoot REF
 
 * tail bias from the replica
-XMCBN VBC VBN VSS VSS sg13_lv_nmos w=30.16u l=8u ng=8 as=6.409p ad=5.127p ps=41.1u pd=32.88u $ eight load fingers, 10 uA
+XMCBNL vbcl VBN VSS VSS sg13_lv_nmos w=16u l=8u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u $ eight load fingers, 10 uA
+XMCBNU VBC VBN vbcl VSS sg13_lv_nmos w=128u l=1.04u ng=8 as=27.2p ad=21.76p ps=163.4u pd=130.7u $ eight upper fingers of the load composite
 XMCBP VBC VBC VDD VDD sg13_lv_pmos w=8u l=2.08u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u $ four tail units, 2.08 um for matching
 
 * PMOS comparison pair
@@ -83,9 +84,9 @@ XMREF DUMP REF CTAIL CTAIL sg13_lv_pmos w=48u l=1.04u ng=4 as=12.24p ad=8.16p ps
 * 1/7 of it (2.3 uA). A change at the sense input moves the CMO current by 1 + 6/7 times the
 * sense side's change, and the two-finger shares copy it twice. The transconductance into X1
 * is 3.7 times the pair's, so that mismatch at X1 costs little output common mode.
-* At tt XMCMO runs 2.2 uA and XMDUMP 2.3 uA per finger. The short CMO diode sits 27 mV above
-* DUMP, so XMCX copies 0.87 of XMDUMP instead of 6/7, and the centre was set by simulation.
-XMCMO CMO CMO VSS VSS sg13_lv_nmos w=1.75u l=1.04u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u $ one finger, 2.2 uA, short for a high CMG pole
+* The CMO diode and the shares have the length of XMCX and XMDUMP, so the copy ratios follow
+* the finger counts. The load finger count of herd_stage1 sets the centre.
+XMCMO CMO CMO VSS VSS sg13_lv_nmos w=1.75u l=2.08u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u $ one finger, the shares' length
 XMCX CMO DUMP VSS VSS sg13_lv_nmos w=21u l=2.08u ng=6 as=4.76p ad=3.57p ps=30.72u pd=23.04u $ six of the seven dump fingers, 2.08 um for ratio matching
 XMDUMP DUMP DUMP VSS VSS sg13_lv_nmos w=24.5u l=2.08u ng=7 as=4.76p ad=4.76p ps=30.72u pd=30.72u $ seven fingers at 2.3 uA
 
