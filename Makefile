@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_BENCHES = loop cmstep step powerup release_low system
 CROSSING_CORES = 3
 
-.PHONY: all deps build sweeps sizing cosim system logic model linearity plots area crossings layout rules layout-png flow test check signoff clean
+.PHONY: all deps build sweeps sizing x1 cosim system logic model linearity plots area crossings layout rules layout-png flow test check signoff clean
 
 all: deps build system
 
@@ -29,6 +29,10 @@ build/sweeps/.done: sizing/sweep.sp sizing/.spiceinit
 
 sizing: build/sweeps/.done
 	$(PYTHON) sizing/gmid.py --sweeps build/sweeps --devices sizing/devices.csv --out doc/sizing.rst
+
+# first-stage output conductance, device by device
+x1:
+	bash sizing/x1.sh
 
 # Verilator library of the trim SAR for d_cosim
 cosim:

@@ -95,11 +95,111 @@ resistance, so the +-11% rppd corners move the gain by about +-0.65%, and the lo
 fast. The Rf trim segment went from 5.65 um to 7.2 um, which centres the gain between the slow and fast
 corners (3.971 to 4.029).
 
-The open-loop gain is still short of the plan's budget (57.3 dB at tt and 54.4 dB at fast against 60 dB
-at fast). sg13_lv NMOS devices give a gm/gds of only 35 to 45 even at 8 um at the drain voltage that
-the first stage allows. A longer second-stage driver (2.08 um at the same width) was also tried. It raised the loaded gain by only
-0.1 dB, because Rf loads the output with about 40 uS, and it cost 6 degrees of differential margin, so it
-was not kept. This is listed in ``signoff/pending``.
+**The open-loop gain stayed 5 to 7 dB short of the plan's budget.** It read 57.3 dB at tt and 54.4 dB
+at fast against 60 dB at fast, and three attempts (8 um loads, the driver at gm/Id 12, a 2.08 um driver at
+the same width) did not close it. The table below comes from ``make x1``, which runs
+``sizing/x1_op.sp`` at the operating point of the closed loop and reads each device on X1P, with the
+pair and the loads divided by their degeneration. The first stage's gain is X1 over the summing nodes
+at 10 Hz inside the loop, and the total conductance is Gm1 over that gain. The DAC switches and the
+Miller branch add less than 0.01 uS. The "before" rows are the run on the circuits of commit 349dc33,
+with a deck that then read the plain 8 um load directly. All figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - X1 (V)
+     - Loads (uS)
+     - CMFB share (uS)
+     - Pair (uS)
+     - Total (uS)
+     - Gm1 (uS)
+     - Stage gain (dB)
+   * - tt, before
+     - 0.339
+     - 11.07
+     - 2.86
+     - 2.61
+     - 16.55
+     - 457
+     - 28.8
+   * - slow, before
+     - 0.402
+     - 11.04
+     - 2.62
+     - 2.74
+     - 16.41
+     - 474
+     - 29.2
+   * - fast at 1.08 V, before
+     - 0.270
+     - 10.86
+     - 2.98
+     - 2.46
+     - 16.31
+     - 430
+     - 28.4
+   * - tt
+     - 0.400
+     - 0.76
+     - 1.52
+     - 3.15
+     - 5.43
+     - 459
+     - 38.6
+   * - slow
+     - 0.452
+     - 0.82
+     - 1.48
+     - 3.23
+     - 5.54
+     - 481
+     - 38.8
+   * - fast at 1.08 V
+     - 0.342
+     - 1.20
+     - 1.51
+     - 3.15
+     - 5.88
+     - 428
+     - 37.2
+
+The loads were two thirds of the conductance. In the kit's model an 8 um sg13_lv NMOS at the stage's
+drain voltage gives a gm/gds of only 38 to 53, and a sweep of a 10 um by 8 um device from 0.34 V to
+0.70 V of drain voltage raised it only from 39 to 64, so more drain voltage alone could not buy 6 dB.
+Each load is now a composite of a 2 um by 8 um lower device and a 16 um by 1.04 um upper device per
+finger on the same gate. The lower device runs near the edge of saturation and degenerates the upper
+one, which runs in weak inversion, so the load's conductance falls about tenfold in the same headroom.
+The replica's VBN diode and the CMFB's tail bias use the same composite, so that the mirrors keep their
+ratios. The CMFB shares and the CMO diode went from 1.04 um to 2.08 um, which halves the shares' part.
+
+**The composite loads needed more drain voltage at the fast corner.** With the driver unchanged, X1
+sat at 0.27 V at the fast corner with 1.08 V, the lower device left the upper one about 50 mV, and A0
+rose only to 56.8 dB at fast, while the larger drain capacitance on X1 cost 7 degrees of pm_dm (51.9
+degrees, loop bench at fast on the schematic). The driver went from 45 um to 34 um and its current from
+150 uA to 200 uA, which holds X1 at 0.34 V or more at every corner and keeps gm2 at 1.86 mS at tt. The
+Miller capacitors went from 0.7 pF to 0.85 pF, which gives 60.6 degrees at fast on the schematic and
+leaves settling near 120 ns. Supply current rose from 0.46 mA to 0.56 mA.
+
+**A share through the composite's middle node made the common-mode loop positive.** Joining the CMFB
+shares to the lower node of the composite loads cascoded them as well and gave 64 to 68 dB of A0, but
+the loop bench read T_cm at 10 Hz as -2709 at slow. The common-mode impedance at X1 had risen so far
+that the inner loop through the tail's output conductance and Rf exceeded one. The shares stay on X1.
+
+**The higher impedance at X1 made the inner common-mode loop stronger.** With the composite loads on
+the 1.04 um tails, T_cm at 10 Hz read 5050 at slow, against 427 before. The measured T_cm is the CMFB
+path divided by one less the inner positive loop, and a scratch copy with both tails replaced by ideal
+current sources read 1662 at slow, so the inner loop stood near 0.7. The tail and the replica tail went
+from 1.04 um to 2.08 um, which halves the tail's output conductance. A replica tail left at 1.04 um
+would have cancelled more than the whole inner loop, but it follows VBP differently from the 2.08 um
+tail over the corners and spread vocm from 586 to 600 mV across them, so both tails are 2.08 um. T_cm
+now reads 1756, 3150 and 1073 at tt, slow and fast, and 2520 to 3929 over 20 seeds at slow, which puts
+the inner loop near 0.5 at slow (loop bench on the schematic).
+
+**The output common mode sat 14 mV low after the shares were lengthened.** The 2.08 um CMO diode and
+shares need 5.1 to 5.9 uA of share current where the loads left about 4 uA, so the CMFB pair ran off
+balance and vocm read 586 mV at slow. The loads went from 30 to 31 fingers per side, which puts vocm at
+598 to 601 mV at the corners on the schematic.
 
 Benches
 -------
