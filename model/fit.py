@@ -19,6 +19,15 @@ SWING_V = 1.1
 # DAC codes of the transient, in the order in which they are held
 DAC_CODES = [32, 0, 1, 2, 4, 8, 16, 63]
 
+# Time step of the model's state update, as in herd_model.sv
+MODEL_STEP_S = 0.1e-9
+
+# Source edge of the step, as in the step benches
+EDGE_S = 1.0e-9
+
+# Delays tried on either side of the loop fit's, in model steps
+DELAY_SPAN_STEPS = 3
+
 
 class FitError(Exception):
     """A simulation output that the fit cannot use"""
@@ -225,6 +234,167 @@ def compression(small, large, a0, feed, swing=SWING_V):
     return slope * swing**2 * a0 * feed
 
 
+def model_step(params, before, after, duration, step=MODEL_STEP_S, edge=EDGE_S):
+    """Step the model's closed loop from one source level to another, as herd_model.sv does.
+
+    params holds a0, p1_hz, p2_hz, z_hz, delay_s, input_pole_hz, rf_ohm, rin_ohm, slew_v_per_s and
+    compression. The loop starts settled at the first level, the source ramps over one edge, and
+    the differential output is returned every model step from the start of the edge, with the two
+    settled levels.
+    """
+    loop_sum = params["rin_ohm"] + SOURCE_OHM
+    beta = loop_sum / (loop_sum + params["rf_ohm"])
+    feed = params["rf_ohm"] / (loop_sum + params["rf_ohm"])
+    a0 = params["a0"]
+    squeeze = params["compression"]
+    wp1 = 2 * math.pi * params["p1_hz"]
+    slew = params["slew_v_per_s"]
+    zero_share = params["p2_hz"] / params["z_hz"]
+    p2_decay = 1.0 - math.exp(-2 * math.pi * params["p2_hz"] * step)
+    input_decay = 1.0 - math.exp(-2 * math.pi * params["input_pole_hz"] * step)
+    delay_ratio = params["delay_s"] / step
+    delay_steps = int(delay_ratio - 0.5) if delay_ratio > 1.5 else 0
+
+    def settled(source):
+        # Solve A0 (feed vs - beta v) = v (1 + c (v/S)^2) by Newton's method
+        level = a0 * feed * source / (1 + a0 * beta)
+        for _ in range(50):
+            residual = a0 * (feed * source - beta * level) - level * (1 + squeeze * (level / SWING_V) ** 2)
+            slope = -a0 * beta - 1 - 3 * squeeze * (level / SWING_V) ** 2
+            level -= residual / slope
+        return level
+
+    low, high = settled(before), settled(after)
+    forward = feed * before
+    integrator = low
+    lagged = low
+    history = [low] * (delay_steps + 1)
+    output = []
+    for index in range(int(round(duration / step))):
+        # Apply the source ramp
+        share = min(max(index * step / edge, 0.0), 1.0)
+        source = before + (after - before) * share
+
+        # Pass the input pole and close the loop
+        forward += (feed * source - forward) * input_decay
+        drive = a0 * (forward - beta * history[0])
+
+        # Integrate the first stage with its slew limit and swing
+        rate = wp1 * (drive - integrator * (1.0 + squeeze * (integrator / SWING_V) ** 2))
+        rate = min(max(rate, -slew), slew)
+        integrator = min(max(integrator + rate * step, -SWING_V), SWING_V)
+
+        # Pass the second pole, the zero and the delay
+        lagged += (integrator - lagged) * p2_decay
+        history.append(zero_share * integrator + (1.0 - zero_share) * lagged)
+        history.pop(0)
+        output.append(history[0])
+    # Time each sample as step_tb.sv writes it, half a step after the update
+    time = (np.arange(len(output)) + 1.5) * step
+    return time, np.array(output), low, high
+
+
+def step_error(time, value, low, high):
+    """Return a step's distance from its final level as a fraction of its height."""
+    if high == low:
+        raise FitError("the step has no height")
+    return (value - high) / (high - low)
+
+
+def ringing_cost(model_error, transistor_error, floor=3e-4):
+    """Weigh the model's step error against the transistors', relative down to a floor.
+
+    The weight keeps the slewing part and the ringing near the 0.1% band equally heavy, so that
+    neither the overshoot nor the late crossings dominate the fit.
+    """
+    return float(np.mean(((model_error - transistor_error) / (np.abs(transistor_error) + floor)) ** 2))
+
+
+def nelder_mead(cost, start, scale, iterations=300, tolerance=1e-10):
+    """Minimise cost over a vector by the Nelder-Mead simplex, from start with the given step sizes."""
+    points = [np.array(start, dtype=float)]
+    for index, size in enumerate(scale):
+        point = np.array(start, dtype=float)
+        point[index] += size
+        points.append(point)
+    values = [cost(point) for point in points]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        points = [points[index] for index in order]
+        values = [values[index] for index in order]
+        if values[-1] - values[0] <= tolerance * (abs(values[0]) + tolerance):
+            break
+        centre = np.mean(points[:-1], axis=0)
+
+        # Reflect the worst point, then expand, contract or shrink
+        reflected = centre + (centre - points[-1])
+        reflected_value = cost(reflected)
+        if reflected_value < values[0]:
+            expanded = centre + 2.0 * (centre - points[-1])
+            expanded_value = cost(expanded)
+            if expanded_value < reflected_value:
+                points[-1], values[-1] = expanded, expanded_value
+            else:
+                points[-1], values[-1] = reflected, reflected_value
+        elif reflected_value < values[-2]:
+            points[-1], values[-1] = reflected, reflected_value
+        else:
+            contracted = centre + 0.5 * (points[-1] - centre)
+            contracted_value = cost(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                for index in range(1, len(points)):
+                    points[index] = points[0] + 0.5 * (points[index] - points[0])
+                    values[index] = cost(points[index])
+    best = int(np.argmin(values))
+    return points[best], values[best]
+
+
+def fit_ringing(params, time, value, step_at, low_window, high_window, before=-0.1, after=0.1):
+    """Refit the poles, the zero, the input pole and the delay to the transistors' step.
+
+    The loop fit gives the start. The gain-bandwidth, the second pole, the zero and the input pole
+    are then fitted to the transistors' step error over three times its 0.1% settling time, for
+    each delay of the model's grid near the loop fit's, and the best is kept. Returns a copy of
+    params with the fitted values and the fit's cost.
+    """
+    settle, low, high = settle_time(time, value, step_at, low_window, high_window)
+    span = 3.0 * settle
+    keep = (time >= step_at) & (time <= step_at + span)
+    if np.count_nonzero(keep) < 20:
+        raise FitError("too few transistor samples over the settling")
+    transistor_time = time[keep] - step_at
+    transistor_error = step_error(time, value, low, high)[keep]
+
+    def trial(vector, delay):
+        candidate = dict(params)
+        candidate["p2_hz"] = params["p2_hz"] * math.exp(vector[0])
+        candidate["z_hz"] = params["z_hz"] * math.exp(vector[1])
+        candidate["input_pole_hz"] = params["input_pole_hz"] * math.exp(vector[2])
+        candidate["delay_s"] = delay
+        return candidate
+
+    def cost(vector, delay):
+        if np.any(np.abs(vector) > math.log(4.0)):
+            return math.inf
+        candidate = trial(vector, delay)
+        model_time, model_value, model_low, model_high = model_step(candidate, before, after, span + 2 * MODEL_STEP_S)
+        model_error = np.interp(transistor_time, model_time, step_error(model_time, model_value, model_low, model_high))
+        return ringing_cost(model_error, transistor_error)
+
+    centre = round(params["delay_s"] / MODEL_STEP_S)
+    best = None
+    for steps in range(max(centre - DELAY_SPAN_STEPS, 0), centre + DELAY_SPAN_STEPS + 1):
+        delay = steps * MODEL_STEP_S
+        vector, value_found = nelder_mead(lambda vector: cost(vector, delay), [0.0] * 3, [0.05] * 3)
+        if best is None or value_found < best[0]:
+            best = (value_found, trial(vector, delay))
+    if not math.isfinite(best[0]):
+        raise FitError("no delay of the grid fits the transistors' step")
+    return best[1], best[0]
+
+
 def fit(loop_path, tran_path, f_max_factor=6.0):
     """Fit every model parameter from the loop and transient outputs."""
     columns = ["frequency", "loop_re", "loop_im", "beta_re", "beta_im", "closed_re", "closed_im"]
@@ -273,13 +443,32 @@ def fit(loop_path, tran_path, f_max_factor=6.0):
     large = ((plus_large - minus_large) / 2, (plus_large - minus_large) / 0.3)
     squeeze = compression(small, large, a0, rf / (rf + rin + SOURCE_OHM))
 
-    return {
+    # Refit the dynamics to the transistors' step, so that the ringing near the band matches
+    # The loop fit alone leaves the late overshoots some 20% apart, which is enough to move the
+    # 0.1% settling time to another crossing.
+    loop_fit = {
         "a0": a0,
         "p1_hz": p1,
         "p2_hz": p2,
         "z_hz": zero,
         "delay_s": delay,
         "input_pole_hz": input_pole,
+        "rf_ohm": rf,
+        "rin_ohm": rin,
+        "slew_v_per_s": slew,
+        "compression": squeeze,
+    }
+    dynamics, ringing = fit_ringing(loop_fit, time, tran["vod"], 9.5e-6, (9.4e-6, 9.49e-6), (10.4e-6, 10.49e-6))
+
+    return {
+        "a0": a0,
+        "p1_hz": dynamics["p1_hz"],
+        "p2_hz": dynamics["p2_hz"],
+        "z_hz": dynamics["z_hz"],
+        "delay_s": dynamics["delay_s"],
+        "input_pole_hz": dynamics["input_pole_hz"],
+        "loop_fit": loop_fit,
+        "ringing_cost": ringing,
         "crossover_hz": f_cross,
         "rf_ohm": rf,
         "rin_ohm": rin,
@@ -325,6 +514,10 @@ def figures(result):
         ("p2_mhz", result["p2_hz"] / 1e6),
         ("z_mhz", result["z_hz"] / 1e6),
         ("delay_ns", result["delay_s"] * 1e9),
+        ("loop_fit_p2_mhz", result["loop_fit"]["p2_hz"] / 1e6),
+        ("loop_fit_z_mhz", result["loop_fit"]["z_hz"] / 1e6),
+        ("loop_fit_delay_ns", result["loop_fit"]["delay_s"] * 1e9),
+        ("ringing_cost", result["ringing_cost"]),
         ("input_pole_mhz", result["input_pole_hz"] / 1e6),
         ("loop_crossover_mhz", result["crossover_hz"] / 1e6),
         ("rf_kohm", result["rf_ohm"] / 1e3),

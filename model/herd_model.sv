@@ -2,8 +2,9 @@
 
 `timescale 1ns/1ps
 
-// The defaults are the model bench's fit at tt, rounded, on which the logic bench runs. The model
-// bench and the linearity records override them with the fit at their own corner.
+// The defaults are the model bench's loop fit at tt, rounded, before the step refit of the
+// dynamics, and the logic bench runs on them. The model bench and the linearity records override
+// them with the full fit at their own corner.
 module herd_model #(
     // time step of the state update
     parameter real TIME_STEP_NS = 0.1,

@@ -164,3 +164,97 @@ def test_command_exits_non_zero(tmp_path):
     assert result.returncode != 0
     assert "fit failed" in result.stderr
     assert not (tmp_path / "params.vh").exists()
+
+
+STEP_PARAMS = {
+    "a0": 480.0,
+    "p1_hz": 180e3,
+    "p2_hz": 12e6,
+    "z_hz": 30e6,
+    "delay_s": 2.0e-9,
+    "input_pole_hz": 20e6,
+    "rf_ohm": 32e3,
+    "rin_ohm": 7.5e3,
+    "slew_v_per_s": 50e6,
+    "compression": 0.1,
+}
+
+
+def transistor_like_step(params):
+    """A step on the transient deck's time axis, made by the model itself."""
+    model_time, model_value, low, _ = fit.model_step(params, -0.1, 0.1, 1.1e-6)
+    before = np.arange(9.3e-6, 9.5e-6, 1e-9)
+    time = np.concatenate([before, 9.5e-6 + model_time])
+    value = np.concatenate([np.full(before.size, low), model_value])
+    return time, value
+
+
+def test_model_step_settles_to_the_loop_gain():
+    print("checking the model's settled levels against A0 and the feedback network")
+    _, value, low, high = fit.model_step(STEP_PARAMS, -0.1, 0.1, 1e-6)
+    loop_sum = STEP_PARAMS["rin_ohm"] + fit.SOURCE_OHM
+    beta = loop_sum / (loop_sum + STEP_PARAMS["rf_ohm"])
+    feed = STEP_PARAMS["rf_ohm"] / (loop_sum + STEP_PARAMS["rf_ohm"])
+    linear = 0.1 * feed * STEP_PARAMS["a0"] / (1 + STEP_PARAMS["a0"] * beta)
+    assert high == pytest.approx(linear, rel=2e-3)
+    assert low == pytest.approx(-high, rel=1e-9)
+    assert value[-1] == pytest.approx(high, rel=1e-6)
+
+
+@pytest.mark.parametrize("zero", [30e6, -60e6])
+def test_ringing_fit_known_answer(zero):
+    print(f"refitting the second pole, the zero at {zero / 1e6:.0f} MHz, the input pole and the delay from a step")
+    truth = dict(STEP_PARAMS, z_hz=zero)
+    time, value = transistor_like_step(truth)
+    start = dict(truth, p2_hz=truth["p2_hz"] * 1.25, z_hz=truth["z_hz"] * 0.8,
+                 input_pole_hz=truth["input_pole_hz"] * 1.2, delay_s=2.2e-9)
+    fitted, cost = fit.fit_ringing(start, time, value, 9.5e-6, (9.4e-6, 9.49e-6), (10.4e-6, 10.49e-6))
+    assert fitted["delay_s"] == pytest.approx(2.0e-9, abs=1e-12)
+    assert fitted["p2_hz"] == pytest.approx(12e6, rel=0.02)
+    assert fitted["z_hz"] == pytest.approx(zero, rel=0.03)
+    assert fitted["input_pole_hz"] == pytest.approx(20e6, rel=0.03)
+    assert fitted["p1_hz"] == STEP_PARAMS["p1_hz"]
+    assert cost < 1e-4
+
+
+def test_ringing_fit_needs_a_step():
+    print("refusing a flat waveform and one cut before its final window")
+    time, value = transistor_like_step(STEP_PARAMS)
+    with pytest.raises(fit.FitError):
+        fit.fit_ringing(STEP_PARAMS, time, np.full(time.size, value[0]), 9.5e-6, (9.4e-6, 9.49e-6), (10.4e-6, 10.49e-6))
+    keep = time < 10.2e-6
+    with pytest.raises(fit.FitError):
+        fit.fit_ringing(STEP_PARAMS, time[keep], value[keep], 9.5e-6, (9.4e-6, 9.49e-6), (10.4e-6, 10.49e-6))
+
+
+def test_ringing_cost_weighs_the_tail():
+    print("weighing a 0.01% miss near the band above a 0.1% miss on the overshoot")
+    transistor = np.array([0.1, 0.001])
+    overshoot_miss = fit.ringing_cost(np.array([0.101, 0.001]), transistor)
+    tail_miss = fit.ringing_cost(np.array([0.1, 0.0011]), transistor)
+    assert tail_miss > overshoot_miss
+    assert fit.ringing_cost(transistor, transistor) == 0.0
+
+
+def test_nelder_mead_known_answer():
+    print("minimising a shifted quadratic bowl")
+    point, value = fit.nelder_mead(lambda x: (x[0] - 0.3) ** 2 + 4 * (x[1] + 0.2) ** 2, [0.0, 0.0], [0.1, 0.1])
+    assert point == pytest.approx([0.3, -0.2], abs=1e-4)
+    assert value < 1e-8
+
+
+def test_model_step_matches_icarus(tmp_path):
+    print("comparing the fit's step of the model with the model's own step in Icarus")
+    sys.path.insert(0, str(ROOT / "model"))
+    import icarus
+
+    result = dict(STEP_PARAMS, lsb_v=0.3e-3, weights=[1, 2, 4, 8, 16, 32], vocm_v=0.6, idd_a=0.46e-3)
+    (tmp_path / "herd_params.vh").write_text(",\n".join(fit.parameter_lines(result)) + "\n")
+    icarus.run_testbench(tmp_path, "step_tb.sv", f"+wave={tmp_path / 'model_step.dat'}")
+    wave = fit.read_columns(tmp_path / "model_step.dat", ["time", "vod"])
+    _, model_value, _, _ = fit.model_step(STEP_PARAMS, -0.1, 0.1, 0.5e-6)
+
+    # Match the samples by count, since the testbench prints its times to five digits
+    first = round(1e-6 / fit.MODEL_STEP_S)
+    icarus_value = wave["vod"][first:first + model_value.size]
+    assert np.max(np.abs(icarus_value - model_value)) < 1e-6
