@@ -101,6 +101,71 @@ the first stage allows. A longer second-stage driver (2.08 um at the same width)
 0.1 dB, because Rf loads the output with about 40 uS, and it cost 6 degrees of differential margin, so it
 was not kept. This is listed in ``signoff/pending``.
 
+Overdrive recovery
+------------------
+
+The overdrive bench (``benches/overdrive.sp``) holds the source at 0.3 V differential, three times full
+scale, for 3 us and then steps it to -0.1 V. It reads the 0.1% recovery of the differential output, the
+largest deviation of the output common mode from 600 mV from the end of the overdrive on, and the time
+until the common mode stays within 15 mV of its final value. The figures below come from ``signoff sim
+signoff/herd.toml overdrive`` at each corner, with the OTA core extracted and the other blocks as
+schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Differential recovery
+     - Common mode during the overdrive
+     - Largest common-mode deviation after it
+     - Common mode back within 15 mV
+   * - tt
+     - 126.7 ns
+     - 637.7 mV
+     - 276.7 mV
+     - 501 ns
+   * - slow
+     - 214.4 ns
+     - 562.5 mV
+     - 360.1 mV
+     - 932 ns
+   * - fast
+     - 141.7 ns
+     - 713.3 mV
+     - 223.4 mV
+     - 296 ns
+
+**The output common mode leaves its window by up to 360 mV after an overdrive.** The loop asks for
+1.2 V of differential output, which the outputs cannot give, so the first stage saturates. The input
+pair steers the whole 80 uA tail into the X1 node of the side whose output is low, and that node winds
+up to 0.46 V at slow against 0.41 V in operation. Its driver sits in triode with the output near
+ground. The other X1 node falls to 0.05 V, its driver cuts off, and that output rests at VDD. At fast
+the two nodes sit at 0.31 V and 0.13 V against 0.28 V. The CM loop loses control here. It acts
+only through the two CMFB fingers of each load, which cannot sink the tail's excess at the wound-up
+node, while the other output is clipped at the supply, so CMG winds up by 70 mV at slow. At fast the
+start-up clamp XMSUN also conducts from SENSE into the low output (0.15 V) at 95 C and pulls SENSE
+about 60 mV below half the output common mode, so the loop holds the common mode at 713 mV.
+
+At the end of the overdrive the two X1 nodes do not return together. At slow the wound-up node falls
+first, its output rises at the 150 uA of its PMOS load while the other output waits for its X1 node to
+climb by 0.36 V, and the common mode reaches 960 mV within 50 ns (943 mV on the schematic). The
+capacitive sense divider passes
+only 1/15 of so fast a step to SENSE, so the CM loop removes the rest at the pace of the divider's lag
+zero (Rtop x Ctop, 0.2 to 0.3 us), which sets the 932 ns at slow. The node voltages come from
+schematic runs of the same source with the X1, CMG and CMFB nodes saved.
+
+Two changes in the CMFB were tried on the schematic at fast. Without the start-up clamps the common
+mode held 605 mV through the overdrive, but the wound-up X1 node then came back last and the common
+mode fell to 370 mV at the release, a deviation of 230 mV against 223 mV with the clamps. With CMG held
+at its operating voltage the deviation fell to 64 mV, so the CMFB's wind-up adds to the excursion, but
+the X1 excursion that the first stage allows is its source. The bias mirror and the feedback network
+have no handle on X1, and a clamp across Rf would have to pass less than 1 nA at the 0.52 V that a
+full-scale output puts across it at fast and 95 C while carrying about 10 uA below 0.8 V at slow and -40 C,
+which the spread of sg13_lv thresholds does not allow. The bound belongs in the first stage, which must
+hold each X1 node within about 0.1 V of its operating voltage while it saturates, without adding
+conductance at X1 in operation. Until it does, the overdrive_cm row is missed at every corner, while
+overdrive_settle and overdrive_cm_settle are met.
+
 Benches
 -------
 
