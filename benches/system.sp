@@ -9,12 +9,12 @@ ibias 0 ibias pwl(0 0 1u 10u)
 
 * differential source, 500 Ohm per side at 0.2 V common mode
 * It holds cal_level differential while the search runs (zero unless a row sets it), returns to
-* zero before the trimmed offset is read, then holds +0.1 V and -0.1 V for the gain.
+* zero before the trimmed offset is read, then holds +0.1 V and -0.1 V for 1 us each for the gain.
 .param cal_level=0
 vsp srcp 0 pwl(0 0.2 3.15u 0.2 3.151u {0.2 + cal_level/2} 25u {0.2 + cal_level/2} 25.001u 0.2
-+ 26u 0.2 26.001u 0.25 28u 0.25 28.001u 0.15)
++ 26u 0.2 26.001u 0.25 27u 0.25 27.001u 0.15)
 vsn srcn 0 pwl(0 0.2 3.15u 0.2 3.151u {0.2 - cal_level/2} 25u {0.2 - cal_level/2} 25.001u 0.2
-+ 26u 0.2 26.001u 0.15 28u 0.15 28.001u 0.25)
++ 26u 0.2 26.001u 0.15 27u 0.15 27.001u 0.25)
 rsp srcp inp 500
 rsn srcn inn 500
 
@@ -34,7 +34,7 @@ cln outn 0 2p
 
 .control
 save v(vdd) v(outp) v(outn) v(done) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5)
-tran 10n 30u
+tran 10n 28u
 let vdiff = v(outp) - v(outn)
 
 * preset every measure so that a failed one is not read as a number
@@ -71,9 +71,9 @@ meas tran t4_v find v(xdut.t4) at=25.95u
 meas tran t5_v find v(xdut.t5) at=25.95u
 
 * gain from the two held source levels
-meas tran supply_end_v find v(vdd) at=29.95u
-meas tran high_v avg vdiff from=27.4u to=27.95u
-meas tran low_v avg vdiff from=29.4u to=29.95u
+meas tran supply_end_v find v(vdd) at=27.95u
+meas tran high_v avg vdiff from=26.45u to=26.95u
+meas tran low_v avg vdiff from=27.45u to=27.95u
 
 * report the figures
 if supply_start_v > -1e29 & untrimmed_v > -1e29

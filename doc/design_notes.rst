@@ -177,6 +177,91 @@ step bench now releases the outputs as IBIAS starts.
 Gear integration moved a 0.77 mV undershoot across the 0.80 mV band, and the settling read 93 ns where
 finer steps read 77.6 ns. The step bench now takes 1 ns points only from the step onwards.
 
+**CI spent half of its simulation time in the step bench's seeds.** ``signoff run`` ran the step bench
+64 times (the three corners, the low-supply crossing and 20 seeds at each corner for vocm_mismatch and
+gain_mismatch), and each run spent most of its time in the 20 us supply ramp and the held start-up. The
+seed rows read only the output common mode and the gain, so they now run ``benches/step_short.sp``,
+which ramps the supply in 1 us with the bias present, as the powerup bench does, and steps the source
+from 3.5 us. It keeps the step bench's start-up switches, held off, so that the outputs carry the same
+load and each seed draws the same mismatch. Without mismatch it reads the same gain to five digits and
+the same output common mode within 0.6 mV at every corner, and over three seeds at slow the gain agreed
+to five digits while the common mode read up to 0.7 mV nearer 600 mV. The step bench reads its
+zero-input level 2.5 us after the release, before the common mode at slow has settled its last
+millivolt. Over 20 seeds at slow the short bench gives 4.0258 to 4.0345, the range that the step bench
+gave in the CI run of 7bfde73 (``signoff sim`` of both benches, OTA core extracted). The start-up rows
+keep the full step bench at each corner. The system bench now holds each gain level for 1 us
+instead of 2 us, which shortens its run by 2 us but saves only 2% of its time, since the time goes into
+the calibration's clock edges.
+
+The table gives the CPU time of one run at one corner (``/usr/bin/time signoff sim signoff/herd.toml
+BENCH --corner CORNER --samples 0 -j 1``, OTA core extracted, tt unless named) and the runs of each bench
+in ``signoff run signoff/herd.toml``, faults included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time of one run
+     - Runs before
+     - Runs now
+   * - step
+     - 39 s at tt and fast, 93 s at slow
+     - 64
+     - 4
+   * - step_short
+     - 8.4 s at tt, 12.4 s at slow, 7.7 s at fast
+     - 0
+     - 60
+   * - system
+     - 60.7 s at tt (59.5 s with the shorter gain levels), 68.1 s at slow
+     - 63
+     - 63
+   * - model
+     - 43 s, 51 s with the step refit
+     - 6
+     - 6
+   * - overdrive
+     - 34 s at tt, 43 s at slow, 33 s at fast
+     - 0
+     - 3
+   * - loop
+     - 10.5 s
+     - 7
+     - 7
+   * - thd
+     - 35.7 s
+     - 2
+     - 2
+   * - release_low
+     - 20.8 s
+     - 3
+     - 3
+   * - cmstep
+     - 12.2 s
+     - 3
+     - 3
+   * - powerup
+     - 7.4 s
+     - 3
+     - 3
+   * - noise
+     - 5.1 s
+     - 3
+     - 3
+   * - logic
+     - 54.9 s
+     - 2
+     - 2
+   * - flow
+     - 46.5 s
+     - 1
+     - 1
+
+This adds up to about 8300 s of CPU time before and 5500 s now. The CI run of 7bfde73 took 29 minutes
+of wall time in ``signoff run signoff/herd.toml`` on 8 cores, 1.7 times the 17 minutes that the CPU time
+alone would need, so the same run should now take about 19 minutes and the whole CI run about 22. The
+system bench is now 70% of the simulation time.
+
 Layout
 ------
 
