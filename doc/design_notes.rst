@@ -392,3 +392,40 @@ gains at 0.4 V and 0.6 V was first applied to the stage output, which scales the
 and the 1 MHz sine gave -62.6 dBc against -82.3 dBc from the transistors. The loss of DC gain at large
 swing comes from the output conductance, so the model now lets the first stage's loss grow with the
 swing and leaves the gain-bandwidth to Cc. The same fit then gives -87.4 dBc.
+
+**The model's 0.1% settling sat on a later crossing than the transistors' at fast.** The loop fit (two
+poles, a zero and a delay up to six times the crossover) put the model's second overshoot at 0.104% of
+the step against the transistors' 0.086%, so the model left the 0.8 mV band one ring later and
+model_settle read 14.3% against 15%. A fit of the loop gain in frequency does not weigh the late
+ringing, which sits near the band and decides which crossing is the last. The fit now takes the loop fit as its start and fits the second
+pole, the zero and the input pole to the transistors' own step from the same transient, for each delay
+of the model's 0.1 ns grid within 0.3 ns of the loop fit's, while A0 and the gain-bandwidth stay those
+of the loop. The step error is weighed relative to its size down to 0.03% of the step, so that the
+ringing near the band counts as much as the overshoot. A Python copy of the model's state update steps
+the loop for the fit, and a test holds it to the Icarus model within 1 uV. The second overshoot at
+fast is now 0.089%, and the model bench (``signoff sim signoff/herd.toml model``, OTA core extracted)
+reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Transistors
+     - settle_error_pct
+   * - tt
+     - 114.0 ns
+     - 113.7 ns
+     - 0.26
+   * - slow
+     - 100.2 ns
+     - 100.2 ns
+     - -0.01
+   * - fast
+     - 107.9 ns
+     - 107.8 ns
+     - 0.12
+
+The defaults of ``herd_model.sv`` stay at the loop fit at tt, since the logic bench runs on them and
+its listed miss (the full-scale source near a code boundary) passes with the step refit's dynamics at
+tt, which the logic bench counts as a failure until the list changes.
