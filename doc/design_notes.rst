@@ -217,7 +217,7 @@ in ``signoff run signoff/herd.toml``, faults included.
      - 63
      - 63
    * - model
-     - 43 s, 51 s with the step refit
+     - 43 s, 59 s with the step refit
      - 6
      - 6
    * - overdrive
@@ -257,9 +257,9 @@ in ``signoff run signoff/herd.toml``, faults included.
      - 1
      - 1
 
-This adds up to about 8300 s of CPU time before and 5500 s now. The CI run of 7bfde73 took 29 minutes
+This adds up to about 8300 s of CPU time before and 5600 s now. The CI run of 7bfde73 took 29 minutes
 of wall time in ``signoff run signoff/herd.toml`` on 8 cores, 1.7 times the 17 minutes that the CPU time
-alone would need, so the same run should now take about 19 minutes and the whole CI run about 22. The
+alone would need, so the same run should now take about 20 minutes and the whole CI run about 23. The
 system bench is now 70% of the simulation time.
 
 Layout
