@@ -149,22 +149,23 @@ about 60 mV below half the output common mode, so the loop holds the common mode
 At the end of the overdrive the two X1 nodes do not return together. At slow the wound-up node falls
 first, its output rises at the 150 uA of its PMOS load while the other output waits for its X1 node to
 climb by 0.36 V, and the common mode reaches 960 mV within 50 ns (943 mV on the schematic). The
-capacitive sense divider passes
-only 1/15 of so fast a step to SENSE, so the CM loop removes the rest at the pace of the divider's lag
-zero (Rtop x Ctop, 0.2 to 0.3 us), which sets the 932 ns at slow. The node voltages come from
-schematic runs of the same source with the X1, CMG and CMFB nodes saved.
+capacitive sense divider passes only 1/15 of so fast a step to SENSE, so the CM loop removes the rest at
+the pace of the divider's lag zero (Rtop x Ctop, 0.2 to 0.3 us), which sets the 932 ns at slow. The node
+voltages come from schematic runs of the same source with the X1, CMG and CMFB nodes saved.
 
-Two changes in the CMFB were tried on the schematic at fast. Without the start-up clamps the common
-mode held 605 mV through the overdrive, but the wound-up X1 node then came back last and the common
-mode fell to 370 mV at the release, a deviation of 230 mV against 223 mV with the clamps. With CMG held
-at its operating voltage the deviation fell to 64 mV, so the CMFB's wind-up adds to the excursion, but
-the X1 excursion that the first stage allows is its source. The bias mirror and the feedback network
-have no handle on X1, and a clamp across Rf would have to pass less than 1 nA at the 0.52 V that a
-full-scale output puts across it at fast and 95 C while carrying about 10 uA below 0.8 V at slow and -40 C,
-which the spread of sg13_lv thresholds does not allow. The bound belongs in the first stage, which must
-hold each X1 node within about 0.1 V of its operating voltage while it saturates, without adding
-conductance at X1 in operation. Until it does, the overdrive_cm row is missed at every corner, while
-overdrive_settle and overdrive_cm_settle are met.
+Three changes around the CMFB were tried on the schematic with a 6 us overdrive, where the unchanged
+circuit deviates by 343 mV at slow and 204 mV at fast. Without the start-up clamps the common mode held
+605 mV through the overdrive at fast, but the wound-up X1 node then came back last and the common mode
+fell to 370 mV at the release, a deviation of 230 mV. With CMG held at its operating voltage by a fixed
+source, the CM loop open, the deviation at fast fell to 64 mV. With the loop closed and CMG held within
+30 mV of its operating voltage by an ideal clamp, the deviation was 253 mV at slow and 277 mV at fast,
+so bounding the CMFB's wind-up does not bound the excursion. Its source is the X1 excursion that the
+first stage allows. The bias mirror and the feedback network have no handle on X1, and a clamp across Rf
+would have to pass less than 1 nA at the 0.52 V that a full-scale output puts across it at fast and 95 C
+while carrying about 10 uA below 0.8 V at slow and -40 C, which the spread of sg13_lv thresholds does
+not allow. The bound belongs in the first stage, which must hold each X1 node within about 0.1 V of its
+operating voltage while it saturates, without adding conductance at X1 in operation. Until it does, the
+overdrive_cm row is missed at every corner, while overdrive_settle and overdrive_cm_settle are met.
 
 Benches
 -------
