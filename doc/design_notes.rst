@@ -201,6 +201,72 @@ shares need 5.1 to 5.9 uA of share current where the loads left about 4 uA, so t
 balance and vocm read 586 mV at slow. The loads went from 30 to 31 fingers per side, which puts vocm at
 598 to 601 mV at the corners on the schematic.
 
+Overdrive recovery
+------------------
+
+The overdrive bench (``benches/overdrive.sp``) holds the source at 0.3 V differential, three times full
+scale, for 3 us and then steps it to -0.1 V. It reads the 0.1% recovery of the differential output, the
+largest deviation of the output common mode from 600 mV from the end of the overdrive on, and the time
+until the common mode stays within 15 mV of its final value. The figures below come from ``signoff sim
+signoff/herd.toml overdrive`` at each corner, with the OTA core extracted and the other blocks as
+schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Differential recovery
+     - Common mode during the overdrive
+     - Largest common-mode deviation after it
+     - Common mode back within 15 mV
+   * - tt
+     - 126.7 ns
+     - 637.7 mV
+     - 276.7 mV
+     - 501 ns
+   * - slow
+     - 214.4 ns
+     - 562.5 mV
+     - 360.1 mV
+     - 932 ns
+   * - fast
+     - 141.7 ns
+     - 713.3 mV
+     - 223.4 mV
+     - 296 ns
+
+**The output common mode leaves its window by up to 360 mV after an overdrive.** The loop asks for
+1.2 V of differential output, which the outputs cannot give, so the first stage saturates. The input
+pair steers the whole 80 uA tail into the X1 node of the side whose output is low, and that node winds
+up to 0.46 V at slow against 0.41 V in operation. Its driver sits in triode with the output near
+ground. The other X1 node falls to 0.05 V, its driver cuts off, and that output rests at VDD. At fast
+the two nodes sit at 0.31 V and 0.13 V against 0.28 V. The CM loop loses control here. It acts
+only through the two CMFB fingers of each load, which cannot sink the tail's excess at the wound-up
+node, while the other output is clipped at the supply, so CMG winds up by 70 mV at slow. At fast the
+start-up clamp XMSUN also conducts from SENSE into the low output (0.15 V) at 95 C and pulls SENSE
+about 60 mV below half the output common mode, so the loop holds the common mode at 713 mV.
+
+At the end of the overdrive the two X1 nodes do not return together. At slow the wound-up node falls
+first, its output rises at the 150 uA of its PMOS load while the other output waits for its X1 node to
+climb by 0.36 V, and the common mode reaches 960 mV within 50 ns (943 mV on the schematic). The
+capacitive sense divider passes only 1/15 of so fast a step to SENSE, so the CM loop removes the rest at
+the pace of the divider's lag zero (Rtop x Ctop, 0.2 to 0.3 us), which sets the 932 ns at slow. The node
+voltages come from schematic runs of the same source with the X1, CMG and CMFB nodes saved.
+
+Three changes around the CMFB were tried on the schematic with a 6 us overdrive, where the unchanged
+circuit deviates by 343 mV at slow and 204 mV at fast. Without the start-up clamps the common mode held
+605 mV through the overdrive at fast, but the wound-up X1 node then came back last and the common mode
+fell to 370 mV at the release, a deviation of 230 mV. With CMG held at its operating voltage by a fixed
+source, the CM loop open, the deviation at fast fell to 64 mV. With the loop closed and CMG held within
+30 mV of its operating voltage by an ideal clamp, the deviation was 253 mV at slow and 277 mV at fast,
+so bounding the CMFB's wind-up does not bound the excursion. Its source is the X1 excursion that the
+first stage allows. The bias mirror and the feedback network have no handle on X1, and a clamp across Rf
+would have to pass less than 1 nA at the 0.52 V that a full-scale output puts across it at fast and 95 C
+while carrying about 10 uA below 0.8 V at slow and -40 C, which the spread of sg13_lv thresholds does
+not allow. The bound belongs in the first stage, which must hold each X1 node within about 0.1 V of its
+operating voltage while it saturates, without adding conductance at X1 in operation. Until it does, the
+overdrive_cm row is missed at every corner, while overdrive_settle and overdrive_cm_settle are met.
+
 Benches
 -------
 
@@ -211,6 +277,91 @@ step bench now releases the outputs as IBIAS starts.
 **The settling time depended on the time step.** With a fixed 1 ns maximum step over the whole run, the
 Gear integration moved a 0.77 mV undershoot across the 0.80 mV band, and the settling read 93 ns where
 finer steps read 77.6 ns. The step bench now takes 1 ns points only from the step onwards.
+
+**CI spent half of its simulation time in the step bench's seeds.** ``signoff run`` ran the step bench
+64 times (the three corners, the low-supply crossing and 20 seeds at each corner for vocm_mismatch and
+gain_mismatch), and each run spent most of its time in the 20 us supply ramp and the held start-up. The
+seed rows read only the output common mode and the gain, so they now run ``benches/step_short.sp``,
+which ramps the supply in 1 us with the bias present, as the powerup bench does, and steps the source
+from 3.5 us. It keeps the step bench's start-up switches, held off, so that the outputs carry the same
+load and each seed draws the same mismatch. Without mismatch it reads the same gain to five digits and
+the same output common mode within 0.6 mV at every corner, and over three seeds at slow the gain agreed
+to five digits while the common mode read up to 0.7 mV nearer 600 mV. The step bench reads its
+zero-input level 2.5 us after the release, before the common mode at slow has settled its last
+millivolt. Over 20 seeds at slow the short bench gives 4.0258 to 4.0345, the range that the step bench
+gave in the CI run of 7bfde73 (``signoff sim`` of both benches, OTA core extracted). The start-up rows
+keep the full step bench at each corner. The system bench now holds each gain level for 1 us
+instead of 2 us, which shortens its run by 2 us but saves only 2% of its time, since the time goes into
+the calibration's clock edges.
+
+The table gives the CPU time of one run at one corner (``/usr/bin/time signoff sim signoff/herd.toml
+BENCH --corner CORNER --samples 0 -j 1``, OTA core extracted, tt unless named) and the runs of each bench
+in ``signoff run signoff/herd.toml``, faults included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time of one run
+     - Runs before
+     - Runs now
+   * - step
+     - 39 s at tt and fast, 93 s at slow
+     - 64
+     - 4
+   * - step_short
+     - 8.4 s at tt, 12.4 s at slow, 7.7 s at fast
+     - 0
+     - 60
+   * - system
+     - 60.7 s at tt (59.5 s with the shorter gain levels), 68.1 s at slow
+     - 63
+     - 63
+   * - model
+     - 43 s, 59 s with the step refit
+     - 6
+     - 6
+   * - overdrive
+     - 34 s at tt, 43 s at slow, 33 s at fast
+     - 0
+     - 3
+   * - loop
+     - 10.5 s
+     - 7
+     - 7
+   * - thd
+     - 35.7 s
+     - 2
+     - 2
+   * - release_low
+     - 20.8 s
+     - 3
+     - 3
+   * - cmstep
+     - 12.2 s
+     - 3
+     - 3
+   * - powerup
+     - 7.4 s
+     - 3
+     - 3
+   * - noise
+     - 5.1 s
+     - 3
+     - 3
+   * - logic
+     - 54.9 s
+     - 2
+     - 2
+   * - flow
+     - 46.5 s
+     - 1
+     - 1
+
+This adds up to about 8300 s of CPU time before and 5600 s now. The CI run of 7bfde73 took 29 minutes
+of wall time in ``signoff run signoff/herd.toml`` on 8 cores, 1.7 times the 17 minutes that the CPU time
+alone would need, so the same run should now take about 20 minutes and the whole CI run about 23. The
+system bench is now 70% of the simulation time.
 
 Layout
 ------
@@ -342,3 +493,40 @@ gains at 0.4 V and 0.6 V was first applied to the stage output, which scales the
 and the 1 MHz sine gave -62.6 dBc against -82.3 dBc from the transistors. The loss of DC gain at large
 swing comes from the output conductance, so the model now lets the first stage's loss grow with the
 swing and leaves the gain-bandwidth to Cc. The same fit then gives -87.4 dBc.
+
+**The model's 0.1% settling sat on a later crossing than the transistors' at fast.** The loop fit (two
+poles, a zero and a delay up to six times the crossover) put the model's second overshoot at 0.104% of
+the step against the transistors' 0.086%, so the model left the 0.8 mV band one ring later and
+model_settle read 14.3% against 15%. A fit of the loop gain in frequency does not weigh the late
+ringing, which sits near the band and decides which crossing is the last. The fit now takes the loop fit as its start and fits the second
+pole, the zero and the input pole to the transistors' own step from the same transient, for each delay
+of the model's 0.1 ns grid within 0.3 ns of the loop fit's, while A0 and the gain-bandwidth stay those
+of the loop. The step error is weighed relative to its size down to 0.03% of the step, so that the
+ringing near the band counts as much as the overshoot. A Python copy of the model's state update steps
+the loop for the fit, and a test holds it to the Icarus model within 1 uV. The second overshoot at
+fast is now 0.089%, and the model bench (``signoff sim signoff/herd.toml model``, OTA core extracted)
+reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Transistors
+     - settle_error_pct
+   * - tt
+     - 114.0 ns
+     - 113.7 ns
+     - 0.26
+   * - slow
+     - 100.2 ns
+     - 100.2 ns
+     - -0.01
+   * - fast
+     - 107.9 ns
+     - 107.8 ns
+     - 0.12
+
+The defaults of ``herd_model.sv`` stay at the loop fit at tt, since the logic bench runs on them and
+its listed miss (the full-scale source near a code boundary) passes with the step refit's dynamics at
+tt, which the logic bench counts as a failure until the list changes.
