@@ -2,7 +2,6 @@
 # HERD OTA core layout
 
 import argparse
-import math
 import os
 import re
 import sys
@@ -20,7 +19,6 @@ LAYER = {
     "TopMetal1": (126, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VOCM", "VBP", "CMO", "CMG", "X1P", "X1N"]
 FILES = ["herd_stage1", "herd_stage2", "herd_cmfb", "herd_ota"]
 
 WIRE = 0.28         # signal width, wide enough to enclose a via on either axis
@@ -76,8 +74,9 @@ def read_devices(folder):
                 devices[key] = {"model": model, "nets": nets, "w": number(params["w"]), "l": number(params["l"]),
                                 "ng": int(params.get("ng", 1)), "drawn": 0.0}
 
-    walk("herd_ota", {port: port for port in subckts["herd_ota"]["ports"]}, "")
-    return devices
+    ports = subckts["herd_ota"]["ports"]
+    walk("herd_ota", {port: port for port in ports}, "")
+    return devices, ports
 
 
 # Drawing helpers
@@ -105,9 +104,7 @@ class Sheet:
         key = (name, tuple(sorted(params.items())))
         if key not in self.pcells:
             self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
-        trans = db.Trans(turn, flip, nm(x), nm(y))
-        self.top.insert(db.CellInstArray(self.pcells[key].cell_index(), trans))
-        return self.pcells[key].dbbox().transformed(db.DCplxTrans(1, 90 * turn, flip, x, y))
+        self.top.insert(db.CellInstArray(self.pcells[key].cell_index(), db.Trans(turn, flip, nm(x), nm(y))))
 
     def wire(self, layer, net, x1, y1, x2, y2, width=WIRE):
         """A straight wire between two via centres, drawn past them by the end overhang."""
@@ -135,10 +132,15 @@ class Sheet:
         """Drop a via wherever two wires of one net cross on neighbouring metals, and check spacing."""
         for level in range(1, 4):
             lower, upper = self.lines[METALS[level]], self.lines[METALS[level + 1]]
+            placed = []
             for net, ax1, ay1, ax2, ay2, _ in lower:
                 for other, bx1, by1, bx2, by2, _ in upper:
                     if net == other and ax1 <= bx2 and bx1 <= ax2 and ay1 <= by2 and by1 <= ay2:
-                        self.cut(level, max(ax1, bx1), max(ay1, by1))
+                        x, y = max(ax1, bx1), max(ay1, by1)
+                        # one via where two crossings of a net nearly coincide (V2.b)
+                        if not any(abs(x - u) < 0.41 and abs(y - v) < 0.41 for u, v in placed):
+                            self.cut(level, x, y)
+                            placed.append((x, y))
         boxes = {metal: [(line[0], extent(metal, *line[1:])) for line in self.lines[metal]] for metal in METALS[1:4]}
         for metal, items in boxes.items():
             items.sort(key=lambda item: item[1][0])
@@ -273,7 +275,7 @@ class Row:
         # contact bars and overlapping contacts of two PCells form illegal bars.
         base = self.y0 + TAP["pmos"][0]
         self.sheet.pcell("ntap1", x + 1.2, base, turn=1, w="%gu" % round(self.top - base, 3), l="1u")
-        self.sheet.box("Metal1", x + 0.36, base - 0.5, x + 1.04, base + 0.5)
+        self.sheet.box("Metal1", x + 0.23, base - 0.5, x + 1.17, base + 1.2)
 
     def tap(self, rail):
         sheet, left, right = self.sheet, self.left, self.right
@@ -308,8 +310,17 @@ class Row:
             self.runs.setdefault(net, []).append((x1, x2, y))
 
     def at(self, net, index=0):
-        """The Metal2 run of a net, left to right."""
-        return sorted(self.runs[net])[index]
+        """A Metal2 run of a net as (x1, x2, y), counted from the lowest, then from the left."""
+        if net not in self.runs:
+            raise SystemExit("layout: no track of %s in a row at y %.2f" % (net, self.y0))
+        return sorted(self.runs[net], key=lambda run: (run[2], run[0]))[index]
+
+    def cross(self, net, x):
+        """Heights of the runs of a net that a riser at x crosses."""
+        ys = [y for x1, x2, y in self.runs.get(net, []) if x1 - 0.01 <= x <= x2 + 0.01]
+        if not ys:
+            raise SystemExit("layout: a riser of %s at x %.2f misses its track in a row at y %.2f" % (net, x, self.y0))
+        return ys
 
 
 PAIRS = [("XSTAGE1.XMINP", "XSTAGE1.XMINN"), ("XSTAGE1.XMRINP", "XSTAGE1.XMRINN"),
@@ -376,6 +387,7 @@ def capacitor(sheet, name, x, y, side=-1):
 # Floorplan
 
 def build(devices):
+    """Place every group and return the sheet and the rows, named for the routing."""
     sheet = Sheet(devices)
     rows = {}
 
@@ -385,12 +397,16 @@ def build(devices):
         rows["load%d" % k] = Row(sheet, "nmos", y, "VSS", [(0.0, mirror([(middle, 2), ("XSTAGE1.XMLOADP", 5)]))],
                                  tracks={"X1P": 1.89, "X1N": 1.89, "VBN": 1.89, "XCMFB.VBC": 1.89}, gates={"VBN": 0},
                                  rail=(-64.5, 64.5))
-        y += 6.1
+        y = rows["load%d" % k].top + 0.95
 
-    # input pair in common centroid with dummies, replica and CMFB pairs in their own wells
+    # Keep one NMOS row free above the loads for a further mirrored group on X1P and X1N; the
+    # X1 and VBN risers already cross it.
+    y += 6.1
+
+    # input pair in common centroid with dummies and well ties, replica and CMFB pairs in their own wells
     y += 2.0
-    pair = [("tie", 0), ("~XSTAGE1.XMINP", 1)] + [("XSTAGE1.XMIN" + side, 2) for side in "PNNP"] + [("tie", 0)]
-    pair = pair[:-1] + [("tie", 0)] + [("XSTAGE1.XMIN" + side, 2) for side in "NPPN"] + [("~XSTAGE1.XMINN", 1), ("tie", 0)]
+    half = [("XSTAGE1.XMIN" + side, 2) for side in "PNNP"]
+    pair = [("tie", 0), ("~XSTAGE1.XMINP", 1)] + half + [("tie", 0)] + mirror(half)[4:] + [("~XSTAGE1.XMINN", 1), ("tie", 0)]
     rows["pair"] = Row(sheet, "pmos", y, "XSTAGE1.TAIL", [(0.0, pair)],
                        tracks={"XSTAGE1.SP": 2.0, "X1P": 9.0, "X1N": 16.5, "XSTAGE1.SN": 23.5}, gates={"INP": 0, "INN": 1})
     for side, x in (("P", -29.0), ("N", 29.0)):
@@ -401,15 +417,15 @@ def build(devices):
                          tracks={"CMO": 6.0, "XCMFB.DUMP": 6.0}, gates={"XCMFB.SENSE": 0, "XCMFB.REF": 0})
 
     # degeneration halves interdigitated, replica string beside them
-    y = 70.0
+    y = rows["pair"].top + 4.1
     heads = {}
     for k, side in enumerate("PNPN"):
-        heads[side + str(k)] = resistor(sheet, "XSTAGE1.XRDEG" + side, -5.0 + 3.0 * k, y, share=2)
-    heads["R1"] = resistor(sheet, "XSTAGE1.XRRDEG1", -13.0, y)
-    heads["R2"] = resistor(sheet, "XSTAGE1.XRRDEG2", -9.0, y)
+        heads["RDEG%d" % k] = resistor(sheet, "XSTAGE1.XRDEG" + side, -5.0 + 3.0 * k, y, share=2)
+    heads["RR1"] = resistor(sheet, "XSTAGE1.XRRDEG1", -13.0, y)
+    heads["RR2"] = resistor(sheet, "XSTAGE1.XRRDEG2", -9.0, y)
 
     # PMOS current sources on VBP and VBC
-    y = 77.0
+    y = heads["RDEG0"][1][1] + 1.57
     rows["sources"] = Row(sheet, "pmos", y, "VDD", [
         (-44.3, [("XCMFB.XMTAIL", 6)]), (-30.0, [("XSTAGE1.XMRTAIL", 8)]), (0.0, [("XSTAGE1.XMTAIL", 32)]),
         (40.0, [("XCMFB.XMDSRC", 1), ("XCMFB.XMCBP", 4), ("XCMFB.XMTAIL", 6)])],
@@ -417,60 +433,58 @@ def build(devices):
         gates={"VBP": 0, "XCMFB.VBC": 0}, rail=(-63.0, 63.0))
 
     # CMFB diodes, mirror, power-up detector and start-up clamps
-    y = 83.5
-    rows["cmfb"] = Row(sheet, "nmos", y, "VSS", [
+    rows["cmfb"] = Row(sheet, "nmos", rows["sources"].top + 2.7, "VSS", [
         (-10.0, [("XCMFB.XMCMO", 1), ("XCMFB.XMCX", 6), ("XCMFB.XMDUMP", 7), ("XCMFB.XMDET", 5)]),
         (30.0, [("XCMFB.XMSUA", 1), ("XCMFB.XMSUB", 1), ("XCMFB.XMCHG", 1)])],
         tracks={"CMO": 1.2, "XCMFB.DUMP": 1.2, "XCMFB.SAT": 1.2, "XCMFB.REF": 1.5, "VOCM": 0.5, "VDD": 1.5, "XCMFB.SENSE": 0.5},
         gates={"CMO": 0, "XCMFB.DUMP": 0, "XCMFB.REF": 0, "XCMFB.SAT": 0}, rail=(-64.5, 64.5))
 
-    # stage-2 drivers with the CMFB shares and the start-up clamps of the outputs
-    y = 90.3
-    rows["drivers"] = Row(sheet, "nmos", y, "VSS", [
+    # stage-2 drivers with the CMFB shares and the start-up clamps of the outputs, nulling resistors beside them
+    drivers = rows["drivers"] = Row(sheet, "nmos", rows["cmfb"].top + 1.92, "VSS", [
         (0.0, mirror([("XCMFB.XMSUP", 1), ("XSTAGE1.XMCMP", 2), ("~XSTAGE2.XMDRVP", 1), ("XSTAGE2.XMDRVP", 4)]))],
         tracks={"OUTP": 0.5, "OUTN": 0.5, "X1P": 1.3, "X1N": 1.3, "XCMFB.SENSE": 1.5},
         gates={"X1P": 0, "X1N": 0, "CMG": 0, "XCMFB.SENSE": 0}, rail=(-64.5, 64.5))
-    heads["ZP"] = resistor(sheet, "XSTAGE2.XRZP", -16.5, y + 5.0, turn=1)
-    heads["ZN"] = resistor(sheet, "XSTAGE2.XRZN", 16.5, y + 7.0, turn=3)
+    heads["ZP"] = resistor(sheet, "XSTAGE2.XRZP", drivers.left - 1.84, drivers.y0 + 5.0, turn=1)
+    heads["ZN"] = resistor(sheet, "XSTAGE2.XRZN", drivers.right + 1.84, drivers.y0 + 7.0, turn=3)
 
-    # stage-2 loads, a VDD track between each drain track and the VBP gate line
+    # stage-2 loads in one well, a VDD track between each drain track and the VBP gate line
+    y = drivers.top + 2.57
     for k in range(3):
-        y = 105.5 + 5.0 * k
-        rows["loads2_%d" % k] = Row(sheet, "pmos", y, "VDD", [(0.0, mirror([("XSTAGE2.XMLOADP", 20)]))],
-                                    tracks={"OUTP": 0.6, "OUTN": 0.6, "VDD": 1.4}, gates={"VBP": 0},
-                                    rail=(-63.0, 63.0), shield=True)
-    sheet.box("NWell", -29.31, 105.26, 29.31, 115.3)
+        rows["loads%d" % k] = Row(sheet, "pmos", y, "VDD", [(0.0, mirror([("XSTAGE2.XMLOADP", 20)]))],
+                                  tracks={"OUTP": 0.6, "OUTN": 0.6, "VDD": 1.4}, gates={"VBP": 0},
+                                  rail=(-63.0, 63.0), shield=True)
+        y = rows["loads%d" % k].top + 1.2
+    sheet.box("NWell", rows["loads0"].left - 0.31, rows["loads0"].y0 - 0.24, rows["loads0"].right + 0.31, rows["loads2"].y0)
 
     # sense and reference dividers, each device in two segments, the P and A arms left of the axis
-    top = 121.5
-    y = top + 2.0
+    top = rows["loads2"].top + 2.2
     ends = {}
     arms = [("XRSENP", "XRSENN"), ("XRSENA", "XRSENB"), ("XRREFP", "XRREFN"), ("XRREFA", "XRREFB")]
     for side in (-1, 1):
-        for k, pair_ in enumerate(arms):
-            name = "XCMFB." + pair_[side > 0]
+        for k, names in enumerate(arms):
+            name = "XCMFB." + names[side > 0]
             points = []
             for j in range(8):
                 centre = side * (50.35 - 1.6 * (8 * k + j))
-                points.append(resistor(sheet, name + str(j // 2 + 1), centre - 0.25, y, parts=2))
+                points.append(resistor(sheet, name + str(j // 2 + 1), centre - 0.25, top + 2.0, parts=2))
             for j in range(7):
-                end = 1 if j % 2 == 0 else 0
-                link(sheet, points[j][end], points[j + 1][end])
+                link(sheet, points[j][1 - j % 2], points[j + 1][1 - j % 2])
             ends[name] = (points[0][0], points[-1][0])
+
+    # join the arms at SENSE, REF and VSS
     for first, second, end in (("XRSENP", "XRSENA", 0), ("XRREFP", "XRREFA", 0), ("XRSENN", "XRSENB", 0),
                                ("XRREFN", "XRREFB", 0), ("XRREFA", "XRREFB", 1)):
         link(sheet, ends["XCMFB." + first][1], ends["XCMFB." + second][end])
 
     # MIM capacitors over the dividers and in the side columns
     caps = {}
-    for name, x, y, side in (("XCMFB.XCSENA", -42.0, top + 4.5, -1), ("XCMFB.XCSENB", 0.6, top + 4.5, -1),
-                             ("XCMFB.XCREFA", -42.0, top + 47.3, 1), ("XCMFB.XCREFB", 0.6, top + 47.3, 1),
-                             ("XSTAGE2.XCCP", -66.0, top + 4.5, 1), ("XSTAGE2.XCCN", 44.4, top + 4.5, 1),
-                             ("XCMFB.XCSENP", -66.0, top + 31.0, 1), ("XCMFB.XCSENN", 55.0, top + 31.0, 1),
-                             ("XCMFB.XCREFP", -66.0, top + 47.0, 1), ("XCMFB.XCREFN", 55.0, top + 47.0, 1)):
-        caps[name] = capacitor(sheet, name, x, y, side)
-    route(sheet, rows, heads, ends, caps, top)
-    return sheet, rows
+    for name, x, y, side in (("XCMFB.XCSENA", -42.0, 4.5, -1), ("XCMFB.XCSENB", 0.6, 4.5, -1),
+                             ("XCMFB.XCREFA", -42.0, 47.3, 1), ("XCMFB.XCREFB", 0.6, 47.3, 1),
+                             ("XSTAGE2.XCCP", -66.0, 4.5, 1), ("XSTAGE2.XCCN", 44.4, 4.5, 1),
+                             ("XCMFB.XCSENP", -66.0, 31.0, 1), ("XCMFB.XCSENN", 55.0, 31.0, 1),
+                             ("XCMFB.XCREFP", -66.0, 47.0, 1), ("XCMFB.XCREFN", 55.0, 47.0, 1)):
+        caps[name] = capacitor(sheet, name, x, top + y, side)
+    return sheet, rows, heads, ends, caps, top
 
 
 def link(sheet, a, b):
@@ -481,6 +495,7 @@ def link(sheet, a, b):
 # Routing
 
 def route(sheet, rows, heads, ends, caps, top):
+    """Wire every net on the tracks written out below and return the port labels."""
     def m2(net, y, x1, x2):
         sheet.wire("Metal2", net, x1, y, x2, y)
 
@@ -490,124 +505,150 @@ def route(sheet, rows, heads, ends, caps, top):
     def m4(net, y, x1, x2, width=WIRE):
         sheet.wire("Metal4", net, x1, y, x2, y, width)
 
-    def head(net, point, down_to=None):
-        """A via from a resistor head to Metal2, and a Metal3 drop to a Metal4 line."""
+    def riser(net, x, *places):
+        """A Metal3 riser at x through the tracks of net in the named rows, and through given heights."""
+        ys = []
+        for place in places:
+            ys += [place] if isinstance(place, float) else rows[place].cross(net, x)
+        m3(net, x, min(ys), max(ys))
+
+    def head(net, point, to=None):
+        """A via from a resistor head to Metal2, and a Metal3 drop to a Metal4 line at height to."""
         sheet.cut(0, *point)
         m2(net, point[1], point[0], point[0])
-        if down_to is not None:
-            m3(net, point[0], point[1], down_to)
+        if to is not None:
+            m3(net, point[0], point[1], to)
 
-    # supplies: VSS risers at the edges, VDD risers inside them
+    loads = ["load%d" % k for k in range(6)]
+    sources, cmfb, drivers = rows["sources"], rows["cmfb"], rows["drivers"]
+    last = rows["loads2"]
+
+    # supplies: VSS risers at the edges, VDD risers inside them, the charge device's drain
     for x in (-64.5, 64.5):
-        m3("VSS", x, 0.39, top + 89.3, 1.0)
+        m3("VSS", x, rows["load0"].rail, top + 89.3, 1.0)
     for x in (-63.0, 63.0):
-        m3("VDD", x, 77.5, 116.0)
-    m2("VDD", 86.38, 34.51, 63.0)
+        m3("VDD", x, sources.rail, last.rail)
+    vdd = cmfb.at("VDD")
+    m2("VDD", vdd[2], vdd[1], 63.0)
 
-    # stage-1 loads and the replica's VBN, the CMFB tail mirror's VBC
-    for x in (-53.5, 53.5):
-        m3("VBN", x, 3.27, 36.0)
-        for k in range(4):
-            m2("VBN", 3.27 + 6.1 * k, x, math.copysign(51.63, x))
-    for x in (-29.0, 29.0):
-        m3("VBN", x, 36.0, 56.9)
-    for x in (-50.0, 50.0):
-        m3("XCMFB.VBC", x, 27.67, 81.15)
-        for y in (27.67, 33.77):
-            m2("XCMFB.VBC", y, x, math.copysign(51.63, x))
-    m3("XCMFB.VBC", 33.0, 79.8, 81.15)
+    # VBN from the diodes to every load gate and the replica's drains
+    for side in (-1, 1):
+        riser("VBN", side * 53.5, float(rows[loads[0]].at("VBN")[2]), loads[-1])
+        riser("VBN", side * 29.0, loads[-1], "replica" + ("P" if side < 0 else "N"))
+        for name in loads[:4]:
+            x1, _, y = rows[name].at("VBN", 0 if side < 0 else 1)
+            m2("VBN", y, x1, side * 53.5)
+
+    # VBC from the CMFB tail mirror to the CMFB tail sources and its diode
+    for side in (-1, 1):
+        riser("XCMFB.VBC", side * 50.0, float(rows[loads[4]].at("XCMFB.VBC")[2]), "sources")
+        for name in loads[4:]:
+            x1, _, y = rows[name].at("XCMFB.VBC", 0 if side < 0 else 1)
+            m2("XCMFB.VBC", y, x1, side * 50.0)
+    diode = sources.at("XCMFB.VBC")
+    riser("XCMFB.VBC", (diode[0] + diode[1]) / 2, "sources")
+    m4("XCMFB.VBC", sources.y0 + 3.5, -50.0, 50.0)
 
     # first-stage outputs from the loads through the pair to the drivers, shares and nulling resistors
-    for net, x, side in (("X1P", -10.77, -1), ("X1N", 10.77, 1)):
-        m3(net, x, 3.27, 103.28)
-        m2(net, 103.28, x, side * 6.13)
-        m2(net, 96.3, x, side * 16.22)
-    for net, x, head_x in (("XSTAGE2.ZP", -40.0, -36.78), ("XSTAGE2.ZN", 40.0, 36.78)):
-        m2(net, 96.3, head_x, x)
-        m3(net, x, 96.3, top + 28.4)
-    for name in ("ZP", "ZN"):
-        sheet.cut(0, *heads[name][0])
-        sheet.cut(0, *heads[name][1])
+    for side, net, name in ((-1, "X1P", "ZP"), (1, "X1N", "ZN")):
+        x, gate = drivers.at(net, 0)[0], drivers.at(net, 1)
+        riser(net, x, *loads, "pair", "drivers", float(gate[2]))
+        m2(net, gate[2], x, gate[0] if side < 0 else gate[1])
+        first, second = heads[name]
+        head(net, first)
+        m2(net, first[1], first[0], x)
+        head("XSTAGE2." + name, second)
+        m2("XSTAGE2." + name, second[1], second[0], side * 40.0)
+        m3("XSTAGE2." + name, side * 40.0, second[1], top + 28.4)
 
     # tail, degeneration and replica string
-    m3("XSTAGE1.TAIL", 0.0, 39.1, 79.8)
-    tail_y, source_y = heads["P0"][0][1], heads["P0"][1][1]
-    for k in "P0 N1 P2 N3".split():
-        sheet.cut(0, *heads[k][0])
-    m2("XSTAGE1.TAIL", tail_y, -4.5, 4.5)
-    for k in ("P0", "P2"):
-        sheet.cut(0, *heads[k][1])
-    m2("XSTAGE1.SP", source_y, -4.5, 1.5)
-    for k in ("N1", "N3"):
-        x = heads[k][1][0]
-        sheet.box("Metal1", x - 0.155, source_y, x + 0.155, source_y + 0.8)
-        sheet.cut(0, x, source_y + 0.65)
-    m2("XSTAGE1.SN", source_y + 0.65, -1.5, 4.5)
-    m3("XSTAGE1.SP", -3.0, 42.4, source_y)
-    m3("XSTAGE1.SN", 3.0, 63.9, source_y + 0.65)
-    link(sheet, heads["R1"][1], heads["R2"][1])
-    head("XSTAGE1.RTAIL", heads["R1"][0], 68.0)
-    head("XSTAGE1.RS", heads["R2"][0], 68.8)
-    m4("XSTAGE1.RTAIL", 68.0, -31.0, 31.0)
-    m4("XSTAGE1.RS", 68.8, -28.0, 28.0)
-    m3("XSTAGE1.RTAIL", -31.0, 39.1, 79.8)
-    m3("XSTAGE1.RTAIL", 31.0, 39.1, 68.0)
-    for x in (-28.0, 28.0):
-        m3("XSTAGE1.RS", x, 42.4, 68.8)
+    riser("XSTAGE1.TAIL", 0.0, float(rows["pair"].rail), "sources")
+    bottom, upper = heads["RDEG0"][0][1], heads["RDEG0"][1][1]
+    for k in range(4):
+        head("XSTAGE1.TAIL", heads["RDEG%d" % k][0])
+    m2("XSTAGE1.TAIL", bottom, heads["RDEG0"][0][0], heads["RDEG3"][0][0])
+    for k in (0, 2):
+        head("XSTAGE1.SP", heads["RDEG%d" % k][1])
+    m2("XSTAGE1.SP", upper, heads["RDEG0"][1][0], heads["RDEG2"][1][0])
+    for k in (1, 3):
+        x = heads["RDEG%d" % k][1][0]
+        sheet.box("Metal1", x - 0.155, upper, x + 0.155, upper + 0.8)
+        sheet.cut(0, x, upper + 0.65)
+    m2("XSTAGE1.SN", upper + 0.65, heads["RDEG1"][1][0], heads["RDEG3"][1][0])
+    riser("XSTAGE1.SP", -3.0, "pair", float(upper))
+    riser("XSTAGE1.SN", 3.0, "pair", float(upper + 0.65))
+    link(sheet, heads["RR1"][1], heads["RR2"][1])
+    head("XSTAGE1.RTAIL", heads["RR1"][0], bottom - 1.72)
+    head("XSTAGE1.RS", heads["RR2"][0], bottom - 0.92)
+    m4("XSTAGE1.RTAIL", bottom - 1.72, -31.0, 31.0)
+    m4("XSTAGE1.RS", bottom - 0.92, -28.0, 28.0)
+    riser("XSTAGE1.RTAIL", -31.0, float(rows["replicaP"].rail), "sources")
+    riser("XSTAGE1.RTAIL", 31.0, float(rows["replicaN"].rail), float(bottom - 1.72))
+    riser("XSTAGE1.RS", -28.0, "replicaP", float(bottom - 0.92))
+    riser("XSTAGE1.RS", 28.0, "replicaN", float(bottom - 0.92))
 
-    # inputs
-    m2("INP", 66.25, -27.58, -15.51)
-    m2("INN", 66.25, 14.09, 27.58)
-    m3("INN", 14.09, 66.25, 66.9)
+    # inputs to the replica's gates
+    inp, inn = rows["pair"].at("INP"), rows["pair"].at("INN")
+    m2("INP", inp[2], rows["replicaP"].at("INP")[1], inp[0])
+    m2("INN", inp[2], inn[1], rows["replicaN"].at("INN")[0])
+    m3("INN", inn[1], inp[2], inn[2])
 
     # CMFB tail, diodes, mirror and power-up detector
-    for x in (-42.0, 42.0):
-        m3("XCMFB.CTAIL", x, 39.1, 79.8)
-    m2("XCMFB.CTAIL", 79.8, 42.0, 42.13)
-    m4("XCMFB.CTAIL", 79.2, -42.0, 42.0)
-    m4("XCMFB.VBC", 80.5, -50.0, 50.0)
-    m3("CMO", -40.0, 46.4, 86.98)
-    m2("CMO", 86.98, -40.0, -32.5)
-    m3("CMO", -32.5, 86.08, 86.98)
-    m3("XCMFB.DUMP", 40.0, 46.4, 88.73)
-    m2("XCMFB.DUMP", 88.73, 11.74, 40.0)
-    m3("XCMFB.DUMP", 0.0, 86.08, 88.73)
-    m2("XCMFB.SAT", 89.5, 14.0, 30.13)
-    for x, y in ((14.0, 86.08), (28.03, 79.8), (30.13, 87.23)):
-        m3("XCMFB.SAT", x, y, 89.5)
-    m3("XCMFB.REF", 27.2, 86.38, 87.8)
-    m4("XCMFB.REF", 87.8, 27.2, 43.5)
+    for side, name in ((-1, "XCMFB.XMSEN"), (1, "XCMFB.XMREF")):
+        riser("XCMFB.CTAIL", side * 42.0, float(rows[name].rail), float(sources.at("XCMFB.CTAIL", 0)[2]))
+    m2("XCMFB.CTAIL", sources.at("XCMFB.CTAIL", 1)[2], 42.0, sources.at("XCMFB.CTAIL", 1)[0])
+    m4("XCMFB.CTAIL", sources.y0 + 2.2, -42.0, 42.0)
+    drain, gate = cmfb.at("CMO", 0), cmfb.at("CMO", 1)
+    riser("CMO", -40.0, "XCMFB.XMSEN", float(gate[2]))
+    m2("CMO", gate[2], -40.0, drain[0] + 0.28)
+    m3("CMO", drain[0] + 0.28, drain[2], gate[2])
+    drain, gate = cmfb.at("XCMFB.DUMP", 0), cmfb.at("XCMFB.DUMP", 1)
+    riser("XCMFB.DUMP", 40.0, "XCMFB.XMREF", float(gate[2]))
+    m2("XCMFB.DUMP", gate[2], gate[1], 40.0)
+    m3("XCMFB.DUMP", drain[1] - 1.0, drain[2], gate[2])
+    detector, charge, source = cmfb.at("XCMFB.SAT", 0), cmfb.at("XCMFB.SAT", 1), sources.at("XCMFB.SAT")
+    sat = cmfb.top + 1.12
+    m2("XCMFB.SAT", sat, detector[1] - 0.2, charge[0])
+    for x, y in ((detector[1] - 0.2, detector[2]), (source[0], source[2]), (charge[0], charge[2])):
+        m3("XCMFB.SAT", x, y, sat)
+    drain, gate = cmfb.at("XCMFB.REF", 0), cmfb.at("XCMFB.REF", 1)
+    x = (drain[0] + gate[1]) / 2
+    m3("XCMFB.REF", x, drain[2], cmfb.top - 0.58)
+    m4("XCMFB.REF", cmfb.top - 0.58, x, 43.5)
 
     # sense node: clamps, charge device, CMFB pair gate
     for side in (-1, 1):
-        m2("XCMFB.SENSE", 94.03, side * 14.51, side * 13.09)
-        m3("XCMFB.SENSE", side * 13.09, 93.18, top + 2.2)
-    m2("XCMFB.SENSE", 85.38, 30.13, 32.0)
-    m3("XCMFB.SENSE", 32.0, 85.38, top + 2.2)
-    m3("XCMFB.SENSE", -43.5, 52.75, top + 43.2)
+        drain, gate = drivers.at("XCMFB.SENSE", 0 if side < 0 else 1), drivers.at("XCMFB.SENSE", 2 if side < 0 else 3)
+        m2("XCMFB.SENSE", gate[2], gate[0], drain[0])
+        m3("XCMFB.SENSE", drain[0], drain[2], top + 2.2)
+    charge = cmfb.at("XCMFB.SENSE")
+    m2("XCMFB.SENSE", charge[2], charge[0], charge[0] + 1.87)
+    m3("XCMFB.SENSE", charge[0] + 1.87, charge[2], top + 2.2)
+    riser("XCMFB.SENSE", -43.5, "XCMFB.XMSEN", top + 43.2)
     m3("XCMFB.SENSE", 43.5, top + 2.2, top + 43.2)
-    m3("XCMFB.REF", 43.5, 52.75, top + 0.9)
+    riser("XCMFB.REF", 43.5, "XCMFB.XMREF", top + 0.9)
 
     # outputs and bias of the second stage
     for net, side in (("OUTP", -1), ("OUTN", 1)):
-        m3(net, side * 3.0, 92.18, top - 0.7)
+        riser(net, side * 3.0, "drivers", "loads0", "loads1", "loads2", top - 0.7)
         m4(net, top - 0.7, side * 3.0, side * 55.0)
         m3(net, side * 55.0, top - 0.7, top + 44.3)
     for x in (-20.0, 20.0):
-        m3("VBP", x, 81.15, 119.65)
+        riser("VBP", x, "sources", "loads0", "loads1", "loads2")
 
     # divider ends on the buses below the capacitors
     for side in (-1, 1):
-        p, a, n, b = ("P", "A", "P", "A") if side < 0 else ("N", "B", "N", "B")
+        p, a = ("P", "A") if side < 0 else ("N", "B")
         head("OUTP" if side < 0 else "OUTN", ends["XCMFB.XRSEN" + p][0], top - 0.7)
         head("XCMFB.SENSE", (side * 38.35, ends["XCMFB.XRSEN" + p][1][1]), top + 2.2)
         head("VSS", ends["XCMFB.XRSEN" + a][1], top + 3.3)
-        head("VOCM", ends["XCMFB.XRREF" + n][0], top + 0.1)
-        head("XCMFB.REF", (side * 12.2, ends["XCMFB.XRREF" + n][1][1]), top + 0.9)
+        head("VOCM", ends["XCMFB.XRREF" + p][0], top + 0.1)
+        head("XCMFB.REF", (side * 12.2, ends["XCMFB.XRREF" + p][1][1]), top + 0.9)
         m3("XCMFB.REF", side * 12.2, top + 0.9, top + 90.4)
         m3("VOCM", side * 62.0, top + 0.1, top + 60.3)
     head("VSS", (0.0, ends["XCMFB.XRREFA"][1][1]), top + 3.3)
-    m3("VOCM", 26.0, 85.38, top + 0.1)
+    vocm = cmfb.at("VOCM")
+    m3("VOCM", vocm[0] + 0.5, vocm[2], top + 0.1)
     m4("VOCM", top + 0.1, -62.0, 62.0)
     m4("XCMFB.REF", top + 0.9, -12.2, 43.5)
     m4("XCMFB.SENSE", top + 2.2, -43.5, 43.5)
@@ -626,12 +667,13 @@ def route(sheet, rows, heads, ends, caps, top):
         m4("XCMFB.REF", reference[1][1], reference[1][0], side * 12.2)
         m4("VOCM", reference[0][1], reference[0][0], side * 62.0)
 
-    # port labels
-    for net, layer, x, y in (("VSS", "Metal3", -64.5, 20.0), ("VDD", "Metal3", -63.0, 100.0), ("INP", "Metal2", -20.0, 66.25),
-                             ("INN", "Metal2", 20.0, 66.25), ("OUTP", "Metal3", -3.0, 110.0), ("OUTN", "Metal3", 3.0, 110.0),
-                             ("VOCM", "Metal4", 0.0, top + 0.1), ("VBP", "Metal3", -20.0, 100.0), ("CMO", "Metal3", -40.0, 70.0),
-                             ("CMG", "Metal2", -7.0, 93.78), ("X1P", "Metal3", -10.77, 60.0), ("X1N", "Metal3", 10.77, 60.0)):
-        sheet.label(net, layer, x, y)
+    # port labels on the risers and lines above
+    middle = (rows["pair"].top + rows["pair"].y) / 2
+    return [("VSS", "Metal3", -64.5, 20.0), ("VDD", "Metal3", -63.0, sources.rail), ("INP", "Metal2", inp[0] - 3.0, inp[2]),
+            ("INN", "Metal2", inn[1] + 3.0, inp[2]), ("OUTP", "Metal3", -3.0, last.y), ("OUTN", "Metal3", 3.0, last.y),
+            ("VOCM", "Metal4", 0.0, top + 0.1), ("VBP", "Metal3", -20.0, last.y), ("CMO", "Metal3", -40.0, middle),
+            ("CMG", "Metal2", -7.0, drivers.at("CMG")[2]), ("X1P", "Metal3", drivers.at("X1P")[0], middle),
+            ("X1N", "Metal3", drivers.at("X1N")[0], middle)]
 
 
 def main():
@@ -640,15 +682,21 @@ def main():
     parser.add_argument("--gds", default="build/layout/herd_ota.gds")
     args = parser.parse_args()
     print("layout: reading sizes from %s" % args.circuits)
-    devices = read_devices(args.circuits)
+    devices, ports = read_devices(args.circuits)
     print("layout: %d kit devices in herd_ota" % len(devices))
-    sheet, rows = build(devices)
+    sheet, rows, heads, ends, caps, top = build(devices)
+    labels = route(sheet, rows, heads, ends, caps, top)
     sheet.connect()
 
-    # check that every device is drawn exactly once
+    # check that every device is drawn exactly once and every port is labelled
     wrong = sorted(name for name, device in devices.items() if abs(device["drawn"] - 1) > 1e-6)
     if wrong:
         raise SystemExit("layout: devices of the netlist not drawn exactly once: %s" % ", ".join(wrong))
+    if sorted(label[0] for label in labels) != sorted(ports):
+        raise SystemExit("layout: labels %s differ from the ports %s" % (sorted(label[0] for label in labels), sorted(ports)))
+    for label in labels:
+        sheet.label(*label)
+
     box = sheet.top.dbbox()
     print("layout: %.1f um by %.1f um" % (box.width(), box.height()))
     os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
