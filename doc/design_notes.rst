@@ -115,58 +115,85 @@ finer steps read 77.6 ns. The step bench now takes 1 ns points only from the ste
 Layout
 ------
 
+``layout/herd_ota.py`` draws the core row by row with the kit's PCells. The placement of each group,
+the Metal2 track of each net in a row and the Metal3 and Metal4 wires between the rows are written in
+the script, and the input pair's axis at x = 0 is the mirror axis of every differential pair. Sizes
+come from the four circuit files, and the script stops when a device is not drawn exactly once, when a
+device that it names is missing from the netlist, when a riser misses its track, and when a port is
+not labelled. The device footprints (the PCell boxes that ``make area`` sums) fill 57% of the core's
+bounding box, with the four 2.5 pF capacitors drawn over the CMFB dividers.
+
 **LVS refused the schematic's wire loads.** herd_ota held the estimated wire loads XWIREP and XWIREN
 (cparasitic), ideal capacitors that no layout can contain. They were removed from ``circuits/herd_ota.sp``,
 since the extracted netlist carries the real wiring.
 
-**The kit's PMOS PCells left pSD notches between units.** Each PCell draws pSD 0.18 um beyond its Activ,
-so two units 0.6 um apart leave a 0.24 um gap against the 0.31 um of pSD.b. The script draws one pSD box
-over each unit that reaches 0.3 um past its sides, so that neighbouring units merge.
+**The kit's PMOS PCells left pSD notches between pieces.** Each PCell draws pSD 0.18 um beyond its
+Activ, so two pieces 0.6 um apart leave a 0.24 um gap against the 0.31 um of pSD.b. The script draws
+one pSD box over each piece that reaches 0.3 um past its sides, so that neighbouring pieces merge.
+Groups of one row that are not packed together must then stand at least 0.91 um apart. The replica
+tail at 0.8 um from the main tail left 0.2 um of pSD (pSD.b), and it now sits 1.3 um away.
 
 **The input pair broke LU.a.** Its 25.5 um fingers put the top of the well more than 20 um from the tap
-strip below it. A PMOS group with fingers taller than 15 um gets vertical well ties at both ends and in
-the middle, where the middle tie keeps the common-centroid order symmetric. The layout fault
-``layout_tall_well_ties`` removes them, and drc catches it.
+strip below it. The pair's row has vertical well ties at both ends and on the axis, and each replica
+well has one at each end. The layout fault ``layout_tall_well_ties`` draws dummies in place of the
+replica's ties, and drc catches it.
 
 **Vertical well ties made illegal contact bars.** An ntap1 PCell drawn tall fills its strip with contact
 bars, and where it overlapped the tap strip the contacts of the two PCells merged into odd shapes
-(CntB.a, CntB.b). The vertical tie is now a turned ntap1 that abuts the tap strip, joined to it by a
-Metal1 patch.
+(CntB.a, CntB.b). The vertical tie is a turned ntap1 that abuts the tap strip, joined to it by a Metal1
+patch. With 27.5 um fingers the turned tie's Metal1 began 0.16 um above the strip's, and a patch
+narrower than the tie left notches (M1.b), so the patch now has the tie's exact width.
 
-**Via pads made Metal2 notches, and a via came out 0.185 um wide.** Wires 0.38 um wide under 0.39 um via
-pads left 5 nm steps that M2.b reads as notches, and a via centre off the grid rounded one edge each way
-(V1.a). Signal wires are 0.39 um, and every via and wire is centred on the 10 nm grid. A source track
-and a drain track still come 0.01 um apart on a device with 1 um fingers, so the power-up charge device
-is drawn with 2 um fingers.
+**Two tracks over a 1 um finger came 0.01 um apart.** The 0.39 um wires and via pads of the earlier
+script did not fit a source and a drain track over one finger. Wires are now 0.28 um, wide enough to
+enclose a via on both axes, so Metal2 carries no pads, and each row gives the track of each net as a
+height over the devices. The tracks of a 1 um finger sit 0.52 um apart (0.24 um of space), and
+``tests/test_layout_rows.py`` runs the kit's DRC on such a device with its source off the bulk. A via on
+a single strip has its wire stretched to 0.52 um for the 0.144 um2 of M2.d.
 
-**Stubs from two rows crossed in one channel.** A rail that served the row above and the row below at once
-left no free track for the TAIL stub of a 1 um degeneration half. Each channel now has an upper half for
-the pins that come down from the row above and a lower half for those that go up, and a Metal5 trunk
-joins the rails of a net.
+**One track across a row joined far pieces.** The SENSE drains of the two start-up clamps were first
+merged into one Metal2 run across the drivers, where it came within 0.1 um of the CMG gate line. A run
+now stops where a wire of another net lies within a track pitch, and the script checks the spacing of
+every Metal2 to Metal4 wire of different nets before it writes the GDS.
+
+**Mirrored pieces with an odd finger count were not mirrored.** The N-side clamp of one finger had its
+drain on the left like the P side, so the SENSE riser met its source and LVS found a floating drain.
+A piece right of the axis is now drawn with a mirrored PCell and its strips counted from the right.
+
+**The two halves of a side-by-side group were left apart.** The CMFB tail is split around the main
+tail, and each half reached only its own sense or reference well. The VBC mirror of the CMFB tail sits
+at both ends of the load rows, with the same result. LVS showed two extra nets, and Metal4 lines now
+join the halves of CTAIL and VBC over the tail row.
+
+**Stacked PMOS rows read as separate wells.** The three rows of stage-2 loads left 0.65 um of PWell
+between their wells, which the deck counts as wells of different nets (NW.b1, NBL.c, NBL.d). One NWell
+box now covers the three rows.
 
 **A trunk beside a capacitor plate broke M5.f.** The kit asks for 0.6 um beside Metal5 wider than 5 um
-over a run of 10 um, which a 0.3 um clearance to a MIM bottom plate missed. The plates are kept 1.0 um
-clear.
+over a run of 10 um. Metal5 now carries only the plates, their tabs and the TopVia1 islands, which stand
+1.3 um clear of the plates.
 
 **The extracted wiring cost 7 degrees of pm_dm and 17 degrees of pm_cm at the fast corner.** In the first
 routing the X1P and X1N rails ran side by side through five interleaved load rows and out to lanes at the
-left edge (350 fF on each X1 node, 118 fF between them), and the VBP gate rail of the stage-2 loads ran
-beside the output rails. The stage-1 loads now sit in P, N, N, P rows, so that X1P and X1N never share a
-channel, nets are joined by Metal5 trunks over the rows instead of edge lanes, and the gates of current
-sources go to the channel below, where the tie rail shields them from the drain rails. X1 fell to about
-160 fF, and pm_dm at fast came back to 55.1 degrees extracted against 57.8 on the schematic (loop bench
-at fast, with the netlists before the common-mode retune).
+left edge (350 fF on each X1 node, 118 fF between them). In every row X1P now lies left of the axis and
+X1N right of it, each first-stage output has one riser through the rows, and the outputs and VBP have
+risers of their own at least 7 um from the X1 risers.
 
 **The outputs coupled into VBP inside the stage-2 PMOS loads.** pm_cm at the fast corner was 52.0 degrees
 on the schematic and 43.7 extracted, while pm_dm held 57.3 (loop bench at fast). About 18 fF ran from each
-output to VBP, most of it between the Metal2 drain track and the Metal2 gate line of every load unit, and
-removing only this coupling from the extracted netlist gave back 46.1 degrees. The current sources now
-have no Metal2 gate line (their gate stubs start on the Metal1 gate bar), a tie track runs between the
-drain track and the gate, and stubs and trunks of different nets keep 1 um and 4 um apart where there is
-room. The coupling fell to about 11 fF per side, of which about 3.6 fF lies inside the kit PCell (drain
-strips beside the gate fingers) and cannot be removed by routing. pm_cm at fast then read 46.4 degrees
-extracted, and the 4 pF VBP bypass in herd_bias raised it to 52.5 degrees (loop bench at fast,
-extracted).
+output to VBP, most of it between the Metal2 drain track and the Metal2 gate line of every load unit.
+Each row of stage-2 loads now has a VDD track between its drain track and its VBP gate line, and the
+VBP risers stand 17 um from the output risers.
+
+The extracted core now costs at most 1.3 degrees against the schematic (``signoff sim signoff/herd.toml
+loop --corner tt`` and ``--corner fast``, with and without ``--schematic``):
+
+========== ============ ============ ============ ============
+corner     pm_dm sch.   pm_dm ext.   pm_cm sch.   pm_cm ext.
+========== ============ ============ ============ ============
+tt         66.8         66.4         63.9         62.9
+fast       59.3         58.8         55.9         54.6
+========== ============ ============ ============ ============
 
 **The core's own step bench found no bias block.** signoff drops a deck's own copies of the listed cells,
 and ``herd_ota.toml`` lists herd_ota alone, so ``benches/ota_step.sp`` includes the bias, trim DAC,
