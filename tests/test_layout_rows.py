@@ -77,3 +77,38 @@ def test_unknown_device_stops_the_script():
     sheet = herd_ota.Sheet({})
     with pytest.raises(SystemExit, match="lacks"):
         sheet.device("XSTAGE1.XMNONE")
+
+
+def run_script(folder, tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "herd_ota.py"), "--circuits", str(folder),
+                             "--gds", str(tmp_path / "core.gds")], capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def copy_circuits(tmp_path, name, old, new):
+    folder = tmp_path / "circuits"
+    folder.mkdir()
+    for path in (ROOT / "circuits").glob("herd_*.sp"):
+        (folder / path.name).write_text(path.read_text())
+    path = folder / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return folder
+
+
+def test_device_left_undrawn_stops_the_script(tmp_path):
+    extra = "XMEXTRA X1P CMG VSS VSS sg13_lv_nmos w=2u l=1.04u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u\n"
+    folder = copy_circuits(tmp_path, "herd_stage1.sp", ".ends herd_stage1", extra + ".ends herd_stage1")
+    result = run_script(folder, tmp_path)
+    assert result.returncode != 0
+    assert "not drawn exactly once: XSTAGE1.XMEXTRA" in result.stderr
+    assert not (tmp_path / "core.gds").exists()
+
+
+def test_device_missing_from_the_netlist_stops_the_script(tmp_path):
+    folder = copy_circuits(tmp_path, "herd_cmfb.sp", "XMCMO CMO CMO VSS VSS", "* XMCMO CMO CMO VSS VSS")
+    result = run_script(folder, tmp_path)
+    assert result.returncode != 0
+    assert "XCMFB.XMCMO, which the netlist lacks" in result.stderr
