@@ -360,7 +360,8 @@ def resistor(sheet, name, x, y, share=1, parts=1, turn=0):
 def capacitor(sheet, name, x, y, side=-1):
     """A kit MIM capacitor with its plates brought out below (side -1) or above (side 1) in Metal5.
 
-    Returns the Via4 points of the top plate and the bottom plate, in that order.
+    Right of the axis the tabs are mirrored. Returns the Via4 points of the top plate and the
+    bottom plate, in that order.
     """
     device = sheet.device(name)
     device["drawn"] += 1
@@ -370,14 +371,15 @@ def capacitor(sheet, name, x, y, side=-1):
     outside = grid(edge + side * 2.3)
 
     # top plate through a TopMetal1 tab, a TopVia1 and a Metal5 island, 1.3 um clear of the plate (M5.f)
-    tab = grid(x + 1.3)
+    flip = x > 0
+    tab = grid(x + size - 1.3 if flip else x + 1.3)
     sheet.box("TopMetal1", tab - 0.82, outside, tab + 0.82, edge - side * 1.5)
     sheet.box("TopVia1", tab - 0.21, outside - 0.21, tab + 0.21, outside + 0.21)
     sheet.box("TopMetal1", tab - 0.82, outside - 0.82, tab + 0.82, outside + 0.82)
     sheet.box("Metal5", tab - 0.31, outside - 0.31, tab + 0.31, outside + 0.31)
 
     # bottom plate through a Metal5 tab, its via 1.1 um nearer than the island
-    plate, near = grid(x + size - 1.0), grid(edge + side * 1.2)
+    plate, near = grid(x + 1.0 if flip else x + size - 1.0), grid(edge + side * 1.2)
     sheet.box("Metal5", plate - 0.31, edge - side * 0.6, plate + 0.31, near + side * 0.31)
     for point in ((tab, outside), (plate, near)):
         sheet.cut(3, *point)
@@ -478,8 +480,8 @@ def build(devices):
 
     # MIM capacitors over the dividers and in the side columns
     caps = {}
-    for name, x, y, side in (("XCMFB.XCSENA", -42.0, 4.5, -1), ("XCMFB.XCSENB", 0.6, 4.5, -1),
-                             ("XCMFB.XCREFA", -42.0, 47.3, 1), ("XCMFB.XCREFB", 0.6, 47.3, 1),
+    for name, x, y, side in (("XCMFB.XCSENA", -42.0, 4.5, -1), ("XCMFB.XCSENB", 1.2, 4.5, -1),
+                             ("XCMFB.XCREFA", -42.0, 47.3, 1), ("XCMFB.XCREFB", 1.2, 47.3, 1),
                              ("XSTAGE2.XCCP", -66.0, 4.5, 1), ("XSTAGE2.XCCN", 44.4, 4.5, 1),
                              ("XCMFB.XCSENP", -66.0, 31.0, 1), ("XCMFB.XCSENN", 55.0, 31.0, 1),
                              ("XCMFB.XCREFP", -66.0, 47.0, 1), ("XCMFB.XCREFN", 55.0, 47.0, 1)):
@@ -655,7 +657,7 @@ def route(sheet, rows, heads, ends, caps, top):
     m4("VSS", top + 3.3, -64.5, 64.5)
 
     # capacitor plates
-    m4("XCMFB.REF", top + 90.4, -40.7, 12.2)
+    m4("XCMFB.REF", top + 90.4, -40.7, 40.7)
     m4("VSS", top + 89.3, -64.5, 64.5)
     for side, column in ((-1, ("XCCP", "XCSENP", "XCREFP")), (1, ("XCCN", "XCSENN", "XCREFN"))):
         miller, sense, reference = (caps["XSTAGE2." + column[0]], caps["XCMFB." + column[1]], caps["XCMFB." + column[2]])
