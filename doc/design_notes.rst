@@ -165,6 +165,15 @@ tail, and each half reached only its own sense or reference well. The VBC mirror
 at both ends of the load rows, with the same result. LVS showed two extra nets, and Metal4 lines now
 join the halves of CTAIL and VBC over the tail row.
 
+**A divider strap shorted REF to VSS.** The Metal1 strap that joins the reference arm to its lower
+arm on the N side took the wrong end and ran over eight segments to VSS, and LVS counted one capacitor
+and one resistor class too few. The straps between arms are now a table of arm ends.
+
+**Two crossings of one net made overlapping vias.** In a trial with 4 um load fingers, the gate line
+of the loads and that of the 3.77 um CMFB tail mirror in the same row came 0.23 um apart, and the VBN
+riser got a Via2 on each (V2.b). Where two crossings of a net lie within 0.41 um the script now draws
+one via.
+
 **Stacked PMOS rows read as separate wells.** The three rows of stage-2 loads left 0.65 um of PWell
 between their wells, which the deck counts as wells of different nets (NW.b1, NBL.c, NBL.d). One NWell
 box now covers the three rows.

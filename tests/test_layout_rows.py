@@ -1,4 +1,4 @@
-"""Kit DRC of transistor rows drawn by the layout script"""
+"""Layout script rows and netlist checks"""
 
 import os
 import subprocess
@@ -23,8 +23,7 @@ def kit_drc(gds, tmp_path):
     """Run the kit's KLayout deck on one thread and return its violations by rule."""
     report = tmp_path / "drc.lyrdb"
     command = ["klayout", "-b", "-r", str(DECK), "-rd", "input=%s" % gds, "-rd", "report=%s" % report,
-               "-rd", "topcell=herd_ota", "-rd", "thr=1", "-rd", "threads=1", "-rd", "run_mode=flat",
-               "-rd", "no_density=true"]
+               "-rd", "topcell=herd_ota", "-rd", "thr=1", "-rd", "threads=1", "-rd", "run_mode=flat"]
     print("running the kit DRC on %s" % gds)
     result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
