@@ -115,13 +115,16 @@ finer steps read 77.6 ns. The step bench now takes 1 ns points only from the ste
 Layout
 ------
 
-``layout/herd_ota.py`` draws the core row by row with the kit's PCells. The placement of each group,
-the Metal2 track of each net in a row and the Metal3 and Metal4 wires between the rows are written in
-the script, and the input pair's axis at x = 0 is the mirror axis of every differential pair. Sizes
-come from the four circuit files, and the script stops when a device is not drawn exactly once, when a
-device that it names is missing from the netlist, when a riser misses its track, and when a port is
-not labelled. The device footprints (the PCell boxes that ``make area`` sums) fill 57% of the core's
-bounding box, with the four 2.5 pF capacitors drawn over the CMFB dividers.
+``layout/herd_ota.py`` draws the core row by row with the kit's PCells. The placement of each group, the
+Metal2 track of each net in a row and the Metal3 and Metal4 wires between the rows are written in the
+script, and the input pair's axis at x = 0 is the mirror axis of every differential pair. Sizes come
+from the four circuit files, and the script stops when a device is not drawn exactly once, when a device
+that it names is missing from the netlist, when a riser misses its track, and when a port is not
+labelled. The device footprints (the PCell boxes that ``make area`` sums) fill 57% of the core's
+bounding box, with the four 2.5 pF capacitors drawn over the CMFB dividers. The row above the stage-1
+loads is kept free for a further mirrored group on X1P and X1N. A trial with a cross-coupled pair of 4
+um NMOS devices there took seven lines (the pair, the row, the riser and the two gate lines) and passed
+DRC and LVS.
 
 **LVS refused the schematic's wire loads.** herd_ota held the estimated wire loads XWIREP and XWIREN
 (cparasitic), ideal capacitors that no layout can contain. They were removed from ``circuits/herd_ota.sp``,
@@ -182,17 +185,20 @@ box now covers the three rows.
 over a run of 10 um. Metal5 now carries only the plates, their tabs and the TopVia1 islands, which stand
 1.3 um clear of the plates.
 
-**The extracted wiring cost 7 degrees of pm_dm and 17 degrees of pm_cm at the fast corner.** In the first
-routing the X1P and X1N rails ran side by side through five interleaved load rows and out to lanes at the
-left edge (350 fF on each X1 node, 118 fF between them). In every row X1P now lies left of the axis and
-X1N right of it, each first-stage output has one riser through the rows, and the outputs and VBP have
-risers of their own at least 7 um from the X1 risers.
+**The extracted wiring cost 7 degrees of pm_dm and 17 degrees of pm_cm at the fast corner.** In the
+first routing the X1P and X1N rails ran side by side through five interleaved load rows and out to lanes
+at the left edge (350 fF on each X1 node, 118 fF between them). In every row X1P now lies left of the
+axis and X1N right of it, each first-stage output has one riser through the rows, and the outputs and
+VBP have risers of their own at least 7 um from the X1 risers. In the netlist that ``signoff run
+signoff/herd_ota.toml`` extracts, each X1 node carries 61 fF of wiring, of which 1.9 fF lies to the
+other X1 node.
 
-**The outputs coupled into VBP inside the stage-2 PMOS loads.** pm_cm at the fast corner was 52.0 degrees
-on the schematic and 43.7 extracted, while pm_dm held 57.3 (loop bench at fast). About 18 fF ran from each
-output to VBP, most of it between the Metal2 drain track and the Metal2 gate line of every load unit.
-Each row of stage-2 loads now has a VDD track between its drain track and its VBP gate line, and the
-VBP risers stand 17 um from the output risers.
+**The outputs coupled into VBP inside the stage-2 PMOS loads.** pm_cm at the fast corner was 52.0
+degrees on the schematic and 43.7 extracted, while pm_dm held 57.3 (loop bench at fast). About 18 fF ran
+from each output to VBP, most of it between the Metal2 drain track and the Metal2 gate line of every
+load unit. Each row of stage-2 loads now has a VDD track between its drain track and its VBP gate line,
+and the VBP risers stand 17 um from the output risers. The extracted coupling from each output to VBP is
+6.8 fF.
 
 The extracted core now costs at most 1.3 degrees against the schematic (``signoff sim signoff/herd.toml
 loop --corner tt`` and ``--corner fast``, with and without ``--schematic``):
