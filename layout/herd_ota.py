@@ -324,18 +324,21 @@ class Row:
 
 
 PAIRS = [("XSTAGE1.XMINP", "XSTAGE1.XMINN"), ("XSTAGE1.XMRINP", "XSTAGE1.XMRINN"),
-         ("XSTAGE1.XMLOADP", "XSTAGE1.XMLOADN"), ("XSTAGE1.XMCMP", "XSTAGE1.XMCMN"),
-         ("XSTAGE2.XMDRVP", "XSTAGE2.XMDRVN"), ("XSTAGE2.XMLOADP", "XSTAGE2.XMLOADN"),
-         ("XCMFB.XMSEN", "XCMFB.XMREF"), ("XCMFB.XMSUP", "XCMFB.XMSUN"), ("XCMFB.XMSUA", "XCMFB.XMSUB")]
+         ("XSTAGE1.XMLOADP", "XSTAGE1.XMLOADN"), ("XSTAGE1.XMCASP", "XSTAGE1.XMCASN"),
+         ("XSTAGE1.XMCMP", "XSTAGE1.XMCMN"), ("XSTAGE2.XMDRVP", "XSTAGE2.XMDRVN"),
+         ("XSTAGE2.XMLOADP", "XSTAGE2.XMLOADN"), ("XCMFB.XMSEN", "XCMFB.XMREF"), ("XCMFB.XMSUP", "XCMFB.XMSUN"),
+         ("XCMFB.XMSUA", "XCMFB.XMSUB")]
 PARTNER = dict(PAIRS + [(b, a) for a, b in PAIRS])
 
 
 def mirror(pieces):
     """A half row and its mirror image, with each device of a pair taking its partner's place."""
     def partner(name):
-        dummy = "~" if name.startswith("~") else ""
-        return dummy + PARTNER.get(name.lstrip("~"), name.lstrip("~"))
-    return pieces + [(partner(name) if name == "tie" else "^" + partner(name), fingers) for name, fingers in reversed(pieces)]
+        if name == "tie":
+            return name
+        flip, dummy, device = re.fullmatch(r"(\^?)(~?)(.+)", name).groups()
+        return ("" if flip else "^") + dummy + PARTNER.get(device, device)
+    return pieces + [(partner(name), fingers) for name, fingers in reversed(pieces)]
 
 
 # Resistors and capacitors
@@ -393,13 +396,22 @@ def build(devices):
     sheet = Sheet(devices)
     rows = {}
 
-    # stage-1 loads, six rows with the VBN diode and the CMFB tail mirror at the ends
+    # stage-1 loads: seven rows of lower devices under one row of upper devices, the bias composites outside
     y = 0.0
-    for k, middle in enumerate(["XSTAGE1.XMVBN"] * 4 + ["XCMFB.XMCBN"] * 2):
-        rows["load%d" % k] = Row(sheet, "nmos", y, "VSS", [(0.0, mirror([(middle, 2), ("XSTAGE1.XMLOADP", 5)]))],
-                                 tracks={"X1P": 1.89, "X1N": 1.89, "VBN": 1.89, "XCMFB.VBC": 1.89}, gates={"VBN": 0},
-                                 rail=(-64.5, 64.5))
-        y = rows["load%d" % k].top + 0.95
+    bias = ["XSTAGE1.XMVBNL"] * 4 + ["XCMFB.XMCBNL"] * 2
+    lower = [[("~XSTAGE1.XMLOADP", 1), (name, 2), ("XSTAGE1.XMLOADP", 4)] for name in bias] + [[("XSTAGE1.XMLOADP", 7)]]
+    tracks = {"XSTAGE1.lp": 1.0, "XSTAGE1.ln": 1.0, "XSTAGE1.vbnl": 1.0, "XCMFB.vbcl": 1.0}
+    for k, half in enumerate(lower):
+        rows["lower%d" % k] = Row(sheet, "nmos", y, "VSS", [(0.0, mirror(half))], tracks=tracks, gates={"VBN": 0},
+                                  rail=(-64.5, 64.5))
+        y = rows["lower%d" % k].top + 0.95
+    # The upper device is drawn mirrored left of the axis, so that lp and ln meet at the axis and
+    # the X1 drains stay apart.
+    rows["upper"] = Row(sheet, "nmos", y, "VSS", [(0.0, mirror([("XSTAGE1.XMVBNU", 8), ("XCMFB.XMCBNU", 4),
+                                                                  ("^XSTAGE1.XMCASP", 31)]))],
+                        tracks=dict(tracks, **{"X1P": 14.0, "X1N": 14.0, "VBN": 14.0, "XCMFB.VBC": 14.0}),
+                        gates={"VBN": 0}, rail=(-64.5, 64.5))
+    y = rows["upper"].top + 0.95
 
     # Keep one NMOS row free above the loads for a further mirrored group on X1P and X1N; the
     # X1 and VBN risers already cross it.
@@ -423,19 +435,22 @@ def build(devices):
     heads = {}
     for k, side in enumerate("PNPN"):
         heads["RDEG%d" % k] = resistor(sheet, "XSTAGE1.XRDEG" + side, -5.0 + 3.0 * k, y, share=2)
-    heads["RR1"] = resistor(sheet, "XSTAGE1.XRRDEG1", -13.0, y)
-    heads["RR2"] = resistor(sheet, "XSTAGE1.XRRDEG2", -9.0, y)
+    heads["RR1"] = resistor(sheet, "XSTAGE1.XRRDEG1", -14.0, y)
+    heads["RR2"] = resistor(sheet, "XSTAGE1.XRRDEG2", -10.0, y)
 
-    # PMOS current sources on VBP and VBC
+    # PMOS current sources in one well, the tail split over two rows around the replica tail
     y = heads["RDEG0"][1][1] + 1.57
     rows["sources"] = Row(sheet, "pmos", y, "VDD", [
-        (-44.3, [("XCMFB.XMTAIL", 6)]), (-30.0, [("XSTAGE1.XMRTAIL", 8)]), (0.0, [("XSTAGE1.XMTAIL", 32)]),
-        (40.0, [("XCMFB.XMDSRC", 1), ("XCMFB.XMCBP", 4), ("XCMFB.XMTAIL", 6)])],
+        (0.0, mirror([("XCMFB.XMCBP", 2), ("XCMFB.XMTAIL", 6), ("XSTAGE1.XMRTAIL", 4), ("XSTAGE1.XMTAIL", 8)])),
+        (55.0, [("XCMFB.XMDSRC", 1)])],
         tracks={"XSTAGE1.TAIL": 1.0, "XSTAGE1.RTAIL": 1.0, "XCMFB.CTAIL": 1.0, "XCMFB.VBC": 1.0, "XCMFB.SAT": 1.0},
         gates={"VBP": 0, "XCMFB.VBC": 0}, rail=(-63.0, 63.0))
+    rows["tail"] = Row(sheet, "pmos", rows["sources"].top + 1.2, "VDD", [(0.0, mirror([("XSTAGE1.XMTAIL", 8)]))],
+                       tracks={"XSTAGE1.TAIL": 1.0}, gates={"VBP": 0}, rail=(-63.0, 63.0))
+    sheet.box("NWell", rows["sources"].left - 0.31, rows["sources"].y0 - 0.24, rows["sources"].right + 0.31, rows["tail"].top + 0.31)
 
     # CMFB diodes, mirror, power-up detector and start-up clamps
-    rows["cmfb"] = Row(sheet, "nmos", rows["sources"].top + 2.7, "VSS", [
+    rows["cmfb"] = Row(sheet, "nmos", rows["tail"].top + 2.7, "VSS", [
         (-10.0, [("XCMFB.XMCMO", 1), ("XCMFB.XMCX", 6), ("XCMFB.XMDUMP", 7), ("XCMFB.XMDET", 5)]),
         (30.0, [("XCMFB.XMSUA", 1), ("XCMFB.XMSUB", 1), ("XCMFB.XMCHG", 1)])],
         tracks={"CMO": 1.2, "XCMFB.DUMP": 1.2, "XCMFB.SAT": 1.2, "XCMFB.REF": 1.5, "VOCM": 0.5, "VDD": 1.5, "XCMFB.SENSE": 0.5},
@@ -451,15 +466,15 @@ def build(devices):
 
     # stage-2 loads in one well, a VDD track between each drain track and the VBP gate line
     y = drivers.top + 2.57
-    for k in range(3):
+    for k in range(4):
         rows["loads%d" % k] = Row(sheet, "pmos", y, "VDD", [(0.0, mirror([("XSTAGE2.XMLOADP", 20)]))],
                                   tracks={"OUTP": 0.6, "OUTN": 0.6, "VDD": 1.4}, gates={"VBP": 0},
                                   rail=(-63.0, 63.0), shield=True)
         y = rows["loads%d" % k].top + 1.2
-    sheet.box("NWell", rows["loads0"].left - 0.31, rows["loads0"].y0 - 0.24, rows["loads0"].right + 0.31, rows["loads2"].y0)
+    sheet.box("NWell", rows["loads0"].left - 0.31, rows["loads0"].y0 - 0.24, rows["loads0"].right + 0.31, rows["loads3"].y0)
 
     # sense and reference dividers, each device in two segments, the P and A arms left of the axis
-    top = rows["loads2"].top + 2.2
+    top = rows["loads3"].top + 2.2
     ends = {}
     arms = [("XRSENP", "XRSENN"), ("XRSENA", "XRSENB"), ("XRREFP", "XRREFN"), ("XRREFA", "XRREFB")]
     for side in (-1, 1):
@@ -482,9 +497,9 @@ def build(devices):
     caps = {}
     for name, x, y, side in (("XCMFB.XCSENA", -42.0, 4.5, -1), ("XCMFB.XCSENB", 1.2, 4.5, -1),
                              ("XCMFB.XCREFA", -42.0, 47.3, 1), ("XCMFB.XCREFB", 1.2, 47.3, 1),
-                             ("XSTAGE2.XCCP", -66.0, 4.5, 1), ("XSTAGE2.XCCN", 44.4, 4.5, 1),
-                             ("XCMFB.XCSENP", -66.0, 31.0, 1), ("XCMFB.XCSENN", 55.0, 31.0, 1),
-                             ("XCMFB.XCREFP", -66.0, 47.0, 1), ("XCMFB.XCREFN", 55.0, 47.0, 1)):
+                             ("XSTAGE2.XCCP", -68.2, 4.5, 1), ("XSTAGE2.XCCN", 44.4, 4.5, 1),
+                             ("XCMFB.XCSENP", -66.0, 33.2, 1), ("XCMFB.XCSENN", 55.0, 33.2, 1),
+                             ("XCMFB.XCREFP", -66.0, 49.2, 1), ("XCMFB.XCREFN", 55.0, 49.2, 1)):
         caps[name] = capacitor(sheet, name, x, top + y, side)
     return sheet, rows, heads, ends, caps, top
 
@@ -521,50 +536,54 @@ def route(sheet, rows, heads, ends, caps, top):
         if to is not None:
             m3(net, point[0], point[1], to)
 
-    loads = ["load%d" % k for k in range(6)]
+    lower = ["lower%d" % k for k in range(7)]
     sources, cmfb, drivers = rows["sources"], rows["cmfb"], rows["drivers"]
-    last = rows["loads2"]
+    last = rows["loads3"]
+    loads = ["loads%d" % k for k in range(4)]
 
     # supplies: VSS risers at the edges, VDD risers inside them, the charge device's drain
     for x in (-64.5, 64.5):
-        m3("VSS", x, rows["load0"].rail, top + 89.3, 1.0)
+        m3("VSS", x, rows["lower0"].rail, top + 89.3, 1.0)
     for x in (-63.0, 63.0):
         m3("VDD", x, sources.rail, last.rail)
     vdd = cmfb.at("VDD")
     m2("VDD", vdd[2], vdd[1], 63.0)
 
-    # VBN from the diodes to every load gate and the replica's drains
-    for side in (-1, 1):
-        riser("VBN", side * 53.5, float(rows[loads[0]].at("VBN")[2]), loads[-1])
-        riser("VBN", side * 29.0, loads[-1], "replica" + ("P" if side < 0 else "N"))
-        for name in loads[:4]:
-            x1, _, y = rows[name].at("VBN", 0 if side < 0 else 1)
-            m2("VBN", y, x1, side * 53.5)
+    # stage-1 loads: VBN to every gate and the replica's drains, lp and ln up to the upper devices
+    for side, internal in ((-1, "XSTAGE1.lp"), (1, "XSTAGE1.ln")):
+        riser("VBN", side * 29.0, "lower0", "replica" + ("P" if side < 0 else "N"))
+        riser("VBN", side * 57.5, "upper")
+        riser(internal, side * 17.0, "lower0", "upper")
 
-    # VBC from the CMFB tail mirror to the CMFB tail sources and its diode
+    # bias composites: their inner nodes jogged out to risers and joined across the axis in Metal4
+    for net, x, names in (("XSTAGE1.vbnl", 55.0, lower[:4]), ("XCMFB.vbcl", 48.2, lower[4:6])):
+        for side in (-1, 1):
+            for name in names:
+                x1, x2, y = rows[name].at(net, 0 if side < 0 else 1)
+                m2(net, y, x1, side * x)
+            riser(net, side * x, float(rows[names[0]].at(net)[2]), "upper")
+        m4(net, rows[names[-1]].y0 + 0.5, -x, x)
+
+    # VBC from the CMFB tail mirror to its diode, the CMFB tail and the power-up source
     for side in (-1, 1):
-        riser("XCMFB.VBC", side * 50.0, float(rows[loads[4]].at("XCMFB.VBC")[2]), "sources")
-        for name in loads[4:]:
-            x1, _, y = rows[name].at("XCMFB.VBC", 0 if side < 0 else 1)
-            m2("XCMFB.VBC", y, x1, side * 50.0)
-    diode = sources.at("XCMFB.VBC")
-    riser("XCMFB.VBC", (diode[0] + diode[1]) / 2, "sources")
-    m4("XCMFB.VBC", sources.y0 + 3.5, -50.0, 50.0)
+        riser("XCMFB.VBC", side * 48.2, "upper", "sources")
+        diode = sources.at("XCMFB.VBC", 0 if side < 0 else 1)
+        riser("XCMFB.VBC", diode[0], "sources")
 
     # first-stage outputs from the loads through the pair to the drivers, shares and nulling resistors
     for side, net, name in ((-1, "X1P", "ZP"), (1, "X1N", "ZN")):
         x, gate = drivers.at(net, 0)[0], drivers.at(net, 1)
-        riser(net, x, *loads, "pair", "drivers", float(gate[2]))
+        riser(net, x, "upper", "pair", "drivers", float(gate[2]))
         m2(net, gate[2], x, gate[0] if side < 0 else gate[1])
         first, second = heads[name]
         head(net, first)
         m2(net, first[1], first[0], x)
         head("XSTAGE2." + name, second)
         m2("XSTAGE2." + name, second[1], second[0], side * 40.0)
-        m3("XSTAGE2." + name, side * 40.0, second[1], top + 28.4)
+        m3("XSTAGE2." + name, side * 40.0, second[1], caps["XSTAGE2.XCC" + name[-1]][0][1])
 
     # tail, degeneration and replica string
-    riser("XSTAGE1.TAIL", 0.0, float(rows["pair"].rail), "sources")
+    riser("XSTAGE1.TAIL", 0.0, float(rows["pair"].rail), "tail")
     bottom, upper = heads["RDEG0"][0][1], heads["RDEG0"][1][1]
     for k in range(4):
         head("XSTAGE1.TAIL", heads["RDEG%d" % k][0])
@@ -582,12 +601,12 @@ def route(sheet, rows, heads, ends, caps, top):
     link(sheet, heads["RR1"][1], heads["RR2"][1])
     head("XSTAGE1.RTAIL", heads["RR1"][0], bottom - 1.72)
     head("XSTAGE1.RS", heads["RR2"][0], bottom - 0.92)
-    m4("XSTAGE1.RTAIL", bottom - 1.72, -31.0, 31.0)
+    m4("XSTAGE1.RTAIL", bottom - 1.72, -26.0, 26.0)
     m4("XSTAGE1.RS", bottom - 0.92, -28.0, 28.0)
-    riser("XSTAGE1.RTAIL", -31.0, float(rows["replicaP"].rail), "sources")
-    riser("XSTAGE1.RTAIL", 31.0, float(rows["replicaN"].rail), float(bottom - 1.72))
-    riser("XSTAGE1.RS", -28.0, "replicaP", float(bottom - 0.92))
-    riser("XSTAGE1.RS", 28.0, "replicaN", float(bottom - 0.92))
+    for side in (-1, 1):
+        replica = "replica" + ("P" if side < 0 else "N")
+        riser("XSTAGE1.RTAIL", side * 26.0, float(rows[replica].rail), "sources")
+        riser("XSTAGE1.RS", side * 28.0, replica, float(bottom - 0.92))
 
     # inputs to the replica's gates
     inp, inn = rows["pair"].at("INP"), rows["pair"].at("INN")
@@ -598,7 +617,6 @@ def route(sheet, rows, heads, ends, caps, top):
     # CMFB tail, diodes, mirror and power-up detector
     for side, name in ((-1, "XCMFB.XMSEN"), (1, "XCMFB.XMREF")):
         riser("XCMFB.CTAIL", side * 42.0, float(rows[name].rail), float(sources.at("XCMFB.CTAIL", 0)[2]))
-    m2("XCMFB.CTAIL", sources.at("XCMFB.CTAIL", 1)[2], 42.0, sources.at("XCMFB.CTAIL", 1)[0])
     m4("XCMFB.CTAIL", sources.y0 + 2.2, -42.0, 42.0)
     drain, gate = cmfb.at("CMO", 0), cmfb.at("CMO", 1)
     riser("CMO", -40.0, "XCMFB.XMSEN", float(gate[2]))
@@ -610,7 +628,7 @@ def route(sheet, rows, heads, ends, caps, top):
     m3("XCMFB.DUMP", drain[1] - 1.0, drain[2], gate[2])
     detector, charge, source = cmfb.at("XCMFB.SAT", 0), cmfb.at("XCMFB.SAT", 1), sources.at("XCMFB.SAT")
     sat = cmfb.top + 1.12
-    m2("XCMFB.SAT", sat, detector[1] - 0.2, charge[0])
+    m2("XCMFB.SAT", sat, detector[1] - 0.2, source[0])
     for x, y in ((detector[1] - 0.2, detector[2]), (source[0], source[2]), (charge[0], charge[2])):
         m3("XCMFB.SAT", x, y, sat)
     drain, gate = cmfb.at("XCMFB.REF", 0), cmfb.at("XCMFB.REF", 1)
@@ -626,17 +644,17 @@ def route(sheet, rows, heads, ends, caps, top):
     charge = cmfb.at("XCMFB.SENSE")
     m2("XCMFB.SENSE", charge[2], charge[0], charge[0] + 1.87)
     m3("XCMFB.SENSE", charge[0] + 1.87, charge[2], top + 2.2)
-    riser("XCMFB.SENSE", -43.5, "XCMFB.XMSEN", top + 43.2)
-    m3("XCMFB.SENSE", 43.5, top + 2.2, top + 43.2)
+    riser("XCMFB.SENSE", -43.5, "XCMFB.XMSEN", caps["XCMFB.XCSENP"][1][1])
+    m3("XCMFB.SENSE", 43.5, top + 2.2, caps["XCMFB.XCSENP"][1][1])
     riser("XCMFB.REF", 43.5, "XCMFB.XMREF", top + 0.9)
 
     # outputs and bias of the second stage
     for net, side in (("OUTP", -1), ("OUTN", 1)):
-        riser(net, side * 3.0, "drivers", "loads0", "loads1", "loads2", top - 0.7)
+        riser(net, side * 3.0, "drivers", *loads, top - 0.7)
         m4(net, top - 0.7, side * 3.0, side * 55.0)
-        m3(net, side * 55.0, top - 0.7, top + 44.3)
+        m3(net, side * 55.0, top - 0.7, caps["XCMFB.XCSENP"][0][1])
     for x in (-20.0, 20.0):
-        riser("VBP", x, "sources", "loads0", "loads1", "loads2")
+        riser("VBP", x, "sources", "tail", *loads)
 
     # divider ends on the buses below the capacitors
     for side in (-1, 1):
@@ -647,7 +665,7 @@ def route(sheet, rows, heads, ends, caps, top):
         head("VOCM", ends["XCMFB.XRREF" + p][0], top + 0.1)
         head("XCMFB.REF", (side * 12.2, ends["XCMFB.XRREF" + p][1][1]), top + 0.9)
         m3("XCMFB.REF", side * 12.2, top + 0.9, top + 90.4)
-        m3("VOCM", side * 62.0, top + 0.1, top + 60.3)
+        m3("VOCM", side * 62.0, top + 0.1, caps["XCMFB.XCREFP"][0][1])
     head("VSS", (0.0, ends["XCMFB.XRREFA"][1][1]), top + 3.3)
     vocm = cmfb.at("VOCM")
     m3("VOCM", vocm[0] + 0.5, vocm[2], top + 0.1)
