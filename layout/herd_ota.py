@@ -493,14 +493,15 @@ def build(devices):
                                ("XRREFN", "XRREFB", 0), ("XRREFA", "XRREFB", 1)):
         link(sheet, ends["XCMFB." + first][1], ends["XCMFB." + second][end])
 
-    # MIM capacitors over the dividers and in the side columns
+    # MIM capacitors over the dividers and in the side columns, each pair mirrored about the axis
     caps = {}
-    for name, x, y, side in (("XCMFB.XCSENA", -42.0, 4.5, -1), ("XCMFB.XCSENB", 1.2, 4.5, -1),
-                             ("XCMFB.XCREFA", -42.0, 47.3, 1), ("XCMFB.XCREFB", 1.2, 47.3, 1),
-                             ("XSTAGE2.XCCP", -68.2, 4.5, 1), ("XSTAGE2.XCCN", 44.4, 4.5, 1),
-                             ("XCMFB.XCSENP", -66.0, 33.2, 1), ("XCMFB.XCSENN", 55.0, 33.2, 1),
-                             ("XCMFB.XCREFP", -66.0, 49.2, 1), ("XCMFB.XCREFN", 55.0, 49.2, 1)):
-        caps[name] = capacitor(sheet, name, x, top + y, side)
+    for left, right, inner, y, side in (("XCMFB.XCSENA", "XCMFB.XCSENB", 1.2, 4.5, -1),
+                                        ("XCMFB.XCREFA", "XCMFB.XCREFB", 1.2, 47.3, 1),
+                                        ("XSTAGE2.XCCP", "XSTAGE2.XCCN", 44.4, 4.5, 1),
+                                        ("XCMFB.XCSENP", "XCMFB.XCSENN", 55.0, 33.2, 1),
+                                        ("XCMFB.XCREFP", "XCMFB.XCREFN", 55.0, 49.2, 1)):
+        caps[left] = capacitor(sheet, left, -inner - sheet.device(left)["w"], top + y, side)
+        caps[right] = capacitor(sheet, right, inner, top + y, side)
     return sheet, rows, heads, ends, caps, top
 
 
