@@ -371,11 +371,24 @@ Metal2 track of each net in a row and the Metal3 and Metal4 wires between the ro
 script, and the input pair's axis at x = 0 is the mirror axis of every differential pair. Sizes come
 from the four circuit files, and the script stops when a device is not drawn exactly once, when a device
 that it names is missing from the netlist, when a riser misses its track, and when a port is not
-labelled. The device footprints (the PCell boxes that ``make area`` sums) fill 57% of the core's
-bounding box, with the four 2.5 pF capacitors drawn over the CMFB dividers. The row above the stage-1
-loads is kept free for a further mirrored group on X1P and X1N. A trial with a cross-coupled pair of 4
-um NMOS devices there took seven lines (the pair, the row, the riser and the two gate lines) and passed
-DRC and LVS.
+labelled.
+
+The stage-1 loads take the bottom of the core. Seven NMOS rows hold the 8 um lower devices, with the
+lower halves of the VBN diode (rows 0 to 3) and of the CMFB tail mirror (rows 4 and 5) at the outer end
+of each half row, behind a dummy finger, so that the mirror devices have the loads' neighbours. One row
+above them holds the 16 um upper devices of the loads and of the two bias composites in the same
+order. XMLOADP and XMCASP lie left of the axis and XMLOADN and XMCASN right of it, so each internal node
+(lp, ln) has one Metal3 riser from the lower rows to the upper row's source track. The upper devices
+left of the axis are drawn mirrored, which puts the lp and ln sources at the axis and keeps the X1
+drains 3.7 um apart there. The inner nodes of the bias composites (vbnl, vbcl) are jogged out to their
+own risers and joined across the axis in Metal4. The main tail is split over two PMOS rows in one well,
+the lower row also holding the replica tail, the CMFB tail and its VBC diode in mirrored halves.
+
+The device footprints (the PCell boxes that ``make area`` sums) fill 54% of the core's 137.6 um by 242.1
+um bounding box, with the four 2.5 pF capacitors drawn over the CMFB dividers. The row above the
+stage-1 loads is kept free for a further mirrored group on X1P and X1N. A trial with a cross-coupled
+pair of 4 um NMOS devices there took seven lines of the script (the pair, the row and five wires to the
+X1 risers) and passed DRC and LVS.
 
 **LVS refused the schematic's wire loads.** herd_ota held the estimated wire loads XWIREP and XWIREN
 (cparasitic), ideal capacitors that no layout can contain. They were removed from ``circuits/herd_ota.sp``,
@@ -385,7 +398,7 @@ since the extracted netlist carries the real wiring.
 Activ, so two pieces 0.6 um apart leave a 0.24 um gap against the 0.31 um of pSD.b. The script draws
 one pSD box over each piece that reaches 0.3 um past its sides, so that neighbouring pieces merge.
 Groups of one row that are not packed together must then stand at least 0.91 um apart. The replica
-tail at 0.8 um from the main tail left 0.2 um of pSD (pSD.b), and it now sits 1.3 um away.
+tail at 0.8 um from the main tail left 0.2 um of pSD (pSD.b), and it now sits in the same mirrored group.
 
 **The input pair broke LU.a.** Its 25.5 um fingers put the top of the well more than 20 um from the tap
 strip below it. The pair's row has vertical well ties at both ends and on the axis, and each replica
@@ -408,16 +421,19 @@ a single strip has its wire stretched to 0.52 um for the 0.144 um2 of M2.d.
 **One track across a row joined far pieces.** The SENSE drains of the two start-up clamps were first
 merged into one Metal2 run across the drivers, where it came within 0.1 um of the CMG gate line. A run
 now stops where a wire of another net lies within a track pitch, and the script checks the spacing of
-every Metal2 to Metal4 wire of different nets before it writes the GDS.
+every Metal2 to Metal4 wire of different nets before it writes the GDS. A run does join pieces of one
+net at one height with nothing between them: the VBC gate line of the lower source row runs across the
+axis and joins the two halves of the VBC diode, the CMFB tail and the power-up source.
 
 **Mirrored pieces with an odd finger count were not mirrored.** The N-side clamp of one finger had its
 drain on the left like the P side, so the SENSE riser met its source and LVS found a floating drain.
-A piece right of the axis is now drawn with a mirrored PCell and its strips counted from the right.
+A piece right of the axis is now drawn with a mirrored PCell and its strips counted from the right. A
+piece named mirrored in the left half is drawn plain in the right half.
 
 **The two halves of a side-by-side group were left apart.** The CMFB tail is split around the main
-tail, and each half reached only its own sense or reference well. The VBC mirror of the CMFB tail sits
-at both ends of the load rows, with the same result. LVS showed two extra nets, and Metal4 lines now
-join the halves of CTAIL and VBC over the tail row.
+tail, and each half reached only its own sense or reference well. LVS showed two extra nets, and a
+Metal4 line now joins the halves of CTAIL over the source rows. The inner nodes vbnl and vbcl of the
+bias composites, whose halves sit at the two ends of the load rows, are joined the same way.
 
 **A divider strap shorted REF to VSS.** The Metal1 strap that joins the reference arm to its lower
 arm on the N side took the wrong end and ran over eight segments to VSS, and LVS counted one capacitor
@@ -428,47 +444,57 @@ of the loads and that of the 3.77 um CMFB tail mirror in the same row came 0.23 
 riser got a Via2 on each (V2.b). Where two crossings of a net lie within 0.41 um the script now draws
 one via.
 
-**Stacked PMOS rows read as separate wells.** The three rows of stage-2 loads left 0.65 um of PWell
-between their wells, which the deck counts as wells of different nets (NW.b1, NBL.c, NBL.d). One NWell
-box now covers the three rows.
+**Stacked PMOS rows read as separate wells.** The rows of stage-2 loads left 0.65 um of PWell between
+their wells, which the deck counts as wells of different nets (NW.b1, NBL.c, NBL.d). One NWell box now
+covers the four rows. The two source rows have different widths, and a box that stopped at the upper
+row's tap left a notch beside that row's own well (NBL.b). The box over the source rows now
+reaches the top of the upper row's well.
 
-**A trunk beside a capacitor plate broke M5.f.** The kit asks for 0.6 um beside Metal5 wider than 5 um
-over a run of 10 um. Metal5 now carries only the plates, their tabs and the TopVia1 islands, which stand
-1.3 um clear of the plates.
+**The larger Miller capacitors did not fit the side columns.** At 23.8 um they would have stood 0.2 um
+from the 2.5 pF sense capacitors (MIM.b asks for 0.6 um), and their top-plate islands would have
+reached the small sense capacitors above them. The side columns moved out by 2.2 um, the small capacitors moved up
+by 2.2 um, and the risers to the plates now end at the plates' Via4 points that the script returns.
+
+**The X1 risers met the replica string.** The longer CMFB shares moved the X1 risers 1 um outward, to
+0.2 um from the Metal3 drop of RTAIL at the replica resistor. The replica string moved 1 um left, and the
+script's spacing check guards the gap.
 
 **The extracted wiring cost 7 degrees of pm_dm and 17 degrees of pm_cm at the fast corner.** In the
 first routing the X1P and X1N rails ran side by side through five interleaved load rows and out to lanes
-at the left edge (350 fF on each X1 node, 118 fF between them). In every row X1P now lies left of the
-axis and X1N right of it, each first-stage output has one riser through the rows, and the outputs and
-VBP have risers of their own at least 7 um from the X1 risers. In the netlist that ``signoff run
-signoff/herd_ota.toml`` extracts, each X1 node carries 61 fF of wiring, of which 1.9 fF lies to the
-other X1 node.
+at the left edge (350 fF on each X1 node, 118 fF between them). X1P now lies left of the axis and X1N
+right of it, each first-stage output has a single drain track in the upper load row and one riser
+through the rows above it, and the outputs and VBP have risers of their own at least 7 um from the X1
+risers. In the netlist that ``signoff run signoff/herd_ota.toml`` extracts, each X1 node carries 65 fF
+of wiring, of which 0.6 fF lies to the other X1 node, 18 fF to VBN (mostly the upper row's gate line
+over its drain strips) and 14 fF to lp or ln.
 
 **The outputs coupled into VBP inside the stage-2 PMOS loads.** pm_cm at the fast corner was 52.0
 degrees on the schematic and 43.7 extracted, while pm_dm held 57.3 (loop bench at fast). About 18 fF ran
 from each output to VBP, most of it between the Metal2 drain track and the Metal2 gate line of every
 load unit. Each row of stage-2 loads now has a VDD track between its drain track and its VBP gate line,
-and the VBP risers stand 17 um from the output risers. The extracted coupling from each output to VBP is
-6.8 fF.
+and the VBP risers stand 17 um from the output risers. With 80 load units on each side the extracted
+coupling from each output to VBP is 8.9 fF.
 
-The extracted core now costs at most 1.3 degrees against the schematic (``signoff sim signoff/herd.toml
-loop --corner tt`` and ``--corner fast``, with and without ``--schematic``):
+The extracted core costs at most 0.6 degrees of pm_dm and 1.3 degrees of pm_cm against the schematic
+(``signoff sim signoff/herd.toml loop --corner tt -j 3`` and ``--corner fast``, with and without
+``--schematic``; the fast run includes the 1.08 V crossing):
 
-========== ============ ============ ============ ============
-corner     pm_dm sch.   pm_dm ext.   pm_cm sch.   pm_cm ext.
-========== ============ ============ ============ ============
-tt         66.8         66.4         63.9         62.9
-fast       59.3         58.8         55.9         54.6
-========== ============ ============ ============ ============
+============== ============ ============ ============ ============ ========== ==========
+corner         pm_dm sch.   pm_dm ext.   pm_cm sch.   pm_cm ext.   A0 sch.    A0 ext.
+============== ============ ============ ============ ============ ========== ==========
+tt             68.2         67.8         61.3         60.3         64.5 dB    64.5 dB
+fast           60.5         59.9         51.4         50.1         62.3 dB    62.3 dB
+fast, 1.08 V   60.2         59.6         50.0         49.0         61.7 dB    61.7 dB
+============== ============ ============ ============ ============ ========== ==========
 
 **The core's own step bench found no bias block.** signoff drops a deck's own copies of the listed cells,
 and ``herd_ota.toml`` lists herd_ota alone, so ``benches/ota_step.sp`` includes the bias, trim DAC,
 comparator and switch files itself.
 
-**Extraction makes the system bench three times slower.** One system run at tt without mismatch took
-60 s of one core with herd_ota extracted and 18 s on the schematic (``signoff sim signoff/herd.toml system
---corner tt --samples 0``, with and without ``--schematic``). This stays under the 2 minutes that a run may
-take, and the whole CI run took 17 min 50 s.
+**Extraction makes the system bench four to five times slower.** One system run at tt without mismatch
+took 68 s with herd_ota extracted and 15 s on the schematic (``signoff sim signoff/herd.toml system
+--corner tt --samples 0 -j 3``, with and without ``--schematic``). This stays under the 2 minutes that a
+run may take. With the earlier layout and its 3 to 1 ratio, the whole CI run took 17 min 50 s.
 
 Trim DAC
 --------
