@@ -72,6 +72,13 @@ def test_kit_drc_finds_a_planted_gap(tmp_path):
     assert any(rule.startswith("M2.b") for rule in found)
 
 
+def test_mirror_takes_partners_and_turns_each_piece():
+    half = [("~XSTAGE1.XMLOADP", 1), ("XSTAGE1.XMVBNL", 2), ("^XSTAGE1.XMCASP", 31)]
+    right = herd_ota.mirror(half)[3:]
+    print("right half: %s" % right)
+    assert right == [("XSTAGE1.XMCASN", 31), ("^XSTAGE1.XMVBNL", 2), ("^~XSTAGE1.XMLOADN", 1)]
+
+
 def test_unknown_device_stops_the_script():
     sheet = herd_ota.Sheet({})
     with pytest.raises(SystemExit, match="lacks"):
