@@ -405,6 +405,7 @@ def build(devices):
         rows["lower%d" % k] = Row(sheet, "nmos", y, "VSS", [(0.0, mirror(half))], tracks=tracks, gates={"VBN": 0},
                                   rail=(-64.5, 64.5))
         y = rows["lower%d" % k].top + 0.95
+
     # The upper device is drawn mirrored left of the axis, so that lp and ln meet at the axis and
     # the X1 drains stay apart.
     rows["upper"] = Row(sheet, "nmos", y, "VSS", [(0.0, mirror([("XSTAGE1.XMVBNU", 8), ("XCMFB.XMCBNU", 4),
