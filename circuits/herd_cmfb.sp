@@ -81,7 +81,7 @@ XMREF DUMP REF CTAIL CTAIL sg13_lv_pmos w=48u l=1.04u ng=4 as=12.24p ad=8.16p ps
 
 * diode outputs
 * XMCX takes 6/7 of the reference side's current out of the CMO diode, which is left with
-* 1/7 of it (2.3 uA). A change at the sense input moves the CMO current by 1 + 6/7 times the
+* 1/7 of it (about 2 uA). A change at the sense input moves the CMO current by 1 + 6/7 times the
 * sense side's change, and the two-finger shares copy it twice. The transconductance into X1
 * is 3.7 times the pair's, so that mismatch at X1 costs little output common mode.
 * The CMO diode and the shares have the length of XMCX and XMDUMP, so the copy ratios follow

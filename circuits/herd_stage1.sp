@@ -33,12 +33,14 @@ XMVBNU VBN VBN vbnl VSS sg13_lv_nmos w=256u l=1.04u ng=16 as=48.96p ad=43.52p ps
 * Each load is a composite of a narrow 8 um device and a wide 1.04 um device on the same gate.
 * The lower device runs near the edge of saturation and degenerates the upper one, which gives
 * the load about a tenth of the output conductance of a plain 8 um device (1.2 uS at the fast
-* corner with 1.08 V against 10.9 uS) in the same headroom. X1 must stay above 0.34 V for
-* this, so the second-stage driver runs at gm/Id 8 to 12.
+* corner with 1.08 V against 10.9 uS) in the same headroom. The second-stage driver runs at
+* gm/Id 8 to 12 to hold X1 at 0.34 V to 0.45 V over the corners. At the fast corner with 1.08 V
+* and full output swing X1 falls to 0.33 V, the upper device sits about 35 mV inside its
+* saturation voltage, and A0 drops by about 1 dB.
 XMLOADP lp VBN VSS VSS sg13_lv_nmos w=62u l=8u ng=31 as=10.88p ad=10.88p ps=74.88u pd=74.88u $ 31 fingers, 38.8 uA, 2 um by 8 um each
 XMLOADN ln VBN VSS VSS sg13_lv_nmos w=62u l=8u ng=31 as=10.88p ad=10.88p ps=74.88u pd=74.88u $ 31 fingers, 38.8 uA, 2 um by 8 um each
-XMCASP X1P VBN lp VSS sg13_lv_nmos w=496u l=1.04u ng=31 as=87.04p ad=87.04p ps=522.9u pd=522.9u $ 124 times the W/L of the lower device, 1.04 um for its own gds
-XMCASN X1N VBN ln VSS sg13_lv_nmos w=496u l=1.04u ng=31 as=87.04p ad=87.04p ps=522.9u pd=522.9u $ 124 times the W/L of the lower device, 1.04 um for its own gds
+XMCASP X1P VBN lp VSS sg13_lv_nmos w=496u l=1.04u ng=31 as=87.04p ad=87.04p ps=522.9u pd=522.9u $ 62 times the W/L of the lower device, 1.04 um for its own gds
+XMCASN X1N VBN ln VSS sg13_lv_nmos w=496u l=1.04u ng=31 as=87.04p ad=87.04p ps=522.9u pd=522.9u $ 62 times the W/L of the lower device, 1.04 um for its own gds
 
 * CMFB share of the loads
 XMCMP X1P CMG VSS VSS sg13_lv_nmos w=3.5u l=2.08u ng=2 as=1.19p ad=0.595p ps=8.36u pd=4.18u $ two CMO fingers, 3.6 uA at tt, 2.08 um halves its gds on X1
