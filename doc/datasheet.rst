@@ -4,7 +4,7 @@ HERD datasheet
 HERD is a fully differential ADC driver with a closed-loop gain of 4 and a self-trimmed input offset.
 You place it between a 1 kOhm differential source and the 10-bit diagnostics ADC of an
 optical-transceiver chip on IHP SG13G2. It drives 2 pF per side at a 0.6 V output common mode, settles
-a 0.8 Vpp step to 0.1% in 114 ns at worst, and trims its own input offset to within 0.6 mV at start-up.
+a 0.8 Vpp step to 0.1% in 117 ns at worst, and trims its own input offset to within 0.6 mV at start-up.
 It uses sg13_lv devices only and works from 1.08 V to 1.32 V and from -40 C to 95 C.
 
 Block diagram
@@ -24,11 +24,13 @@ Block diagram
      CLK, RST_N o--> trim SAR (SystemVerilog) --> TRIM[5:0], SHORT, FB_OPEN, STROBE, DONE
 
 The amplifier is a two-stage Miller OTA. The first stage is a source-degenerated PMOS pair with NMOS
-loads, and the second stage is an NMOS common-source driver with PMOS loads and 0.7 pF Miller
-capacitors. A common-mode loop senses the outputs with an rhigh divider, compares them with VOCM and
+loads, each a composite of an 8 um device under a wide 1.04 um device on one gate, which gives the
+stage 37 to 39 dB (``make x1``, schematic). The second stage is an NMOS common-source driver with PMOS
+loads and 0.85 pF Miller capacitors. The loaded open-loop gain is 61.7 dB or more at every corner and at
+the fast corner with 1.08 V (loop bench, extracted OTA, CI run of a4bf35c). A common-mode loop senses the outputs with an rhigh divider, compares them with VOCM and
 drives part of each first-stage load. The gain is set by rppd resistors: Rin is 8 kOhm, Rf is 34 kOhm
 with a short trim segment, and the 500 Ohm per side of the source counts as part of Rin, so you must
-drive HERD from a 1 kOhm differential source for a gain of 4. A 0.32 pF lead capacitor across each Rf
+drive HERD from a 1 kOhm differential source for a gain of 4. A 0.36 pF lead capacitor across each Rf
 cancels the lag of the resistor line.
 
 At start-up a successive-approximation search sets a 6-bit current DAC that is steered into the
@@ -123,99 +125,99 @@ limits are the specification's unless marked as the project's own.
      - Status
    * - 0.1% settling of a 0.8 Vpp differential output step (settle)
      - at most 250 ns
-     - 100.2
-     - 113.7
-     - 113.7
+     - 101.8
+     - 101.8
+     - 116.6
      - extracted OTA
-     - step bench, CI run of 7bfde73
+     - step bench, CI run of a4bf35c
      - met
    * - differential loop phase margin (pm_dm)
      - at least 55 deg
-     - 57.14
-     - 64.89
-     - 71.65
+     - 62.98
+     - 71.09
+     - 77.81
      - extracted OTA
-     - loop bench, CI run of 7bfde73
+     - loop bench, CI run of a4bf35c
      - met
    * - common-mode loop phase margin (pm_cm)
      - at least 45 deg
-     - 51.21
-     - 59.74
-     - 63.87
+     - 50.07
+     - 60.22
+     - 65.69
      - extracted OTA
-     - loop bench, CI run of 7bfde73
+     - loop bench, CI run of a4bf35c
      - met
    * - closed-loop gain from the source's open-circuit voltage (1% error) (gain)
      - 3.96 to 4.04 V/V
-     - 3.974
-     - 4.003
-     - 4.029
+     - 3.975
+     - 4.001
+     - 4.024
      - extracted OTA
-     - step bench, CI run of 7bfde73
+     - step bench, CI run of a4bf35c
      - met
    * - output common mode (vocm)
      - 585 to 615 mV
-     - 597.4
-     - 598.2
-     - 598.2
+     - 598.5
+     - 600.4
+     - 601
      - extracted OTA
-     - step bench, CI run of 7bfde73
+     - step bench, CI run of a4bf35c
      - met
    * - THD at 1 MHz and 0.8 Vpp differential output (thd)
      - at most -60 dBc
-     - -82.32
-     - -82.32
-     - -78.44
+     - -80.46
+     - -80.46
+     - -76.59
      - extracted OTA
-     - thd bench, CI run of 7bfde73
+     - thd bench, CI run of a4bf35c
      - met
    * - input offset after the start-up trim, every sample (offset_trimmed)
      - -0.6 to 0.6 mV
-     - -0.1958
+     - -0.3046
      - 
-     - 0.2341
+     - 0.2846
      - extracted OTA
-     - system bench, CI run of 7bfde73
+     - system bench, CI run of a4bf35c
      - met
    * - supply current (idd)
      - at most 1.2 mA
-     - 0.4605
-     - 0.4605
-     - 0.4605
+     - 0.5602
+     - 0.5602
+     - 0.5602
      - extracted OTA
-     - step bench, CI run of 7bfde73
+     - step bench, CI run of a4bf35c
      - met
    * - closed-loop gain after start-up calibration, whole IP (function_tt)
      - 3.96 to 4.04 V/V
-     - 4.003
-     - 4.003
-     - 4.003
+     - 4.001
+     - 4.001
+     - 4.001
      - extracted OTA
-     - system bench, CI run of 7bfde73
+     - system bench, CI run of a4bf35c
      - met
    * - closed-loop gain after start-up calibration, whole IP (function)
      - 3.96 to 4.04 V/V
-     - 3.974
-     - 4.003
-     - 4.029
+     - 3.975
+     - 4.001
+     - 4.024
      - extracted OTA
-     - system bench, CI run of 7bfde73
+     - system bench, CI run of a4bf35c
      - met
    * - output common mode 2 us after the supply ramp (startup)
      - 585 to 615 mV
-     - 591.2
-     - 599.7
-     - 599.7
+     - 597.7
+     - 602.7
+     - 602.7
      - extracted OTA
-     - step bench, CI run of 7bfde73
+     - step bench, CI run of a4bf35c
      - met
    * - model 0.1% settling time against the transistor result (model_settle)
      - -15 to 15 %
-     - -2.28
-     - -2.28
-     - 14.3
+     - -0.0313
+     - 0.0593
+     - 0.354
      - model against the extracted OTA
-     - model bench, CI run of 7bfde73
+     - model bench, CI run of a4bf35c
      - met
    * - self-checking logic bench failures (logic_bench)
      - at most 0
@@ -223,7 +225,7 @@ limits are the specification's unless marked as the project's own.
      - 0
      - 0
      - RTL around the model
-     - logic bench, CI run of 7bfde73
+     - logic bench, CI run of a4bf35c
      - met
    * - unknown outputs after reset (logic_reset)
      - at most 0
@@ -231,7 +233,7 @@ limits are the specification's unless marked as the project's own.
      - 0
      - 0
      - RTL around the model
-     - logic bench, CI run of 7bfde73
+     - logic bench, CI run of a4bf35c
      - met
    * - worst setup slack, slow corner (flow_setup)
      - at least 0 ns
@@ -239,7 +241,7 @@ limits are the specification's unless marked as the project's own.
      - 49.34
      - 49.34
      - routed trim SAR
-     - flow bench, CI run of 7bfde73
+     - flow bench, CI run of a4bf35c
      - met
    * - worst hold slack, fast corner (flow_hold)
      - at least 0 ns
@@ -247,7 +249,7 @@ limits are the specification's unless marked as the project's own.
      - 0.1231
      - 0.1231
      - routed trim SAR
-     - flow bench, CI run of 7bfde73
+     - flow bench, CI run of a4bf35c
      - met
    * - violations after detailed routing (flow_route)
      - at most 0
@@ -255,186 +257,218 @@ limits are the specification's unless marked as the project's own.
      - 0
      - 0
      - routed trim SAR
-     - flow bench, CI run of 7bfde73
+     - flow bench, CI run of a4bf35c
      - met
    * - input offset before trim (reported only) (offset_untrimmed)
      - reported only
-     - -1.466
+     - -0.8911
      - 
-     - 1.534
+     - 1.151
      - extracted OTA
-     - system bench, CI run of 7bfde73
+     - system bench, CI run of a4bf35c
      - reported
    * - input-referred noise at 1 MHz, estimated from .noise (noise)
      - at most 20 nV/rtHz, stretch
-     - 22.39
-     - 24.75
-     - 26.78
+     - 21.85
+     - 24.22
+     - 26.29
      - extracted OTA
-     - noise bench, CI run of 7bfde73
+     - noise bench, CI run of a4bf35c
      - missed (stretch), pending
    * - input offset after a start-up trim with a 0.1 V differential source (offset_fullscale_source)
      - -0.6 to 0.6 mV
-     - -0.2551
+     - -0.2248
      - 
-     - 0.1845
+     - 0.2846
      - extracted OTA
-     - system bench, CI run of 7bfde73
+     - system bench, CI run of a4bf35c
      - met
    * - overshoot of the output common mode after a 10 mV step of VOCM, in percent of the output step (cm_overshoot)
      - at most 30 %
-     - 12.17
-     - 16.18
-     - 24.98
+     - 10.53
+     - 15.71
+     - 25.92
      - extracted OTA
-     - cmstep bench, CI run of 7bfde73
+     - cmstep bench, CI run of a4bf35c
      - met
    * - 1% settling of the output common mode after a 10 mV step of VOCM, reported as 1 ms where it rings on to the end of the run (cm_settle)
      - at most 2000 ns
-     - 474.6
-     - 601.4
-     - 717.4
+     - 558.2
+     - 687.3
+     - 860.4
      - extracted OTA
-     - cmstep bench, CI run of 7bfde73
+     - cmstep bench, CI run of a4bf35c
+     - met
+   * - 0.1% recovery of the differential output after 3 us at three times full scale, with the source stepped to -0.1 V (overdrive_settle)
+     - at most 500 ns
+     - 245.6
+     - 245.6
+     - 378.1
+     - extracted OTA
+     - overdrive bench, CI run of a4bf35c
+     - met
+   * - largest deviation of the output common mode from 600 mV from the end of the overdrive on (overdrive_cm)
+     - at most 100 mV
+     - 384.1
+     - 503.4
+     - 503.4
+     - extracted OTA
+     - overdrive bench, CI run of a4bf35c
+     - missed, pending
+   * - time until the output common mode stays within 15 mV of its final value after the overdrive, 1 ms where it never does (overdrive_cm_settle)
+     - at most 1000 ns
+     - 480.5
+     - 790.1
+     - 790.1
+     - extracted OTA
+     - overdrive bench, CI run of a4bf35c
      - met
    * - output common mode within 10 mV of 600 mV, the worst of zero differential and both step levels (vocm_centred)
      - 590 to 610 mV
-     - 597.4
-     - 598.2
-     - 598.2
+     - 598.5
+     - 600.4
+     - 601
      - extracted OTA
-     - step bench, CI run of 7bfde73
+     - step bench, CI run of a4bf35c
      - met
    * - output common mode within 10 mV of 600 mV at the low-supply crossing (vocm_low_supply)
      - 590 to 610 mV
-     - 596
+     - 598.1
      - 
-     - 596
+     - 598.1
      - extracted OTA
-     - step bench, CI run of 7bfde73
+     - step bench, CI run of a4bf35c
      - met
    * - output common mode over 20 mismatch seeds at every corner (vocm_mismatch)
      - 585 to 615 mV
-     - 591
+     - 591.4
      - 
-     - 604.8
+     - 608.7
      - extracted OTA
-     - step bench, CI run of 7bfde73
+     - step_short bench, CI run of a4bf35c
      - met
    * - output common mode 2 us after the outputs are released from VDD (startup_low_supply)
      - 585 to 615 mV
-     - 595.6
+     - 589.1
      - 
-     - 595.6
+     - 589.1
      - extracted OTA
-     - step bench, CI run of 7bfde73
+     - step bench, CI run of a4bf35c
      - met
    * - output common mode 2 us after a 1 us supply ramp, with the outputs free and the bias present (powerup)
      - 585 to 615 mV
-     - 597.5
-     - 598.2
-     - 598.2
+     - 598.5
+     - 600.4
+     - 601
      - extracted OTA
-     - powerup bench, CI run of 7bfde73
+     - powerup bench, CI run of a4bf35c
      - met
    * - output common mode 2 us after outputs held at ground are released as the bias starts (release_low)
      - 585 to 615 mV
-     - 589.7
-     - 599.1
-     - 599.1
+     - 597.7
+     - 602.9
+     - 602.9
      - extracted OTA
-     - release_low bench, CI run of 7bfde73
+     - release_low bench, CI run of a4bf35c
      - met
    * - closed-loop gain within 0.75% of 4 (gain_centred)
      - 3.97 to 4.03 V/V
-     - 3.974
-     - 4.003
-     - 4.029
+     - 3.975
+     - 4.001
+     - 4.024
      - extracted OTA
-     - step bench, CI run of 7bfde73
+     - step bench, CI run of a4bf35c
      - met
    * - closed-loop gain within 0.75% of 4 at the low-supply crossing (gain_low_supply)
      - 3.97 to 4.03 V/V
-     - 3.971
+     - 3.974
      - 
-     - 3.971
+     - 3.974
      - extracted OTA
-     - step bench, CI run of 7bfde73
+     - step bench, CI run of a4bf35c
      - met
    * - closed-loop gain over 20 mismatch seeds (gain_mismatch)
      - 3.97 to 4.03 V/V
-     - 3.972
+     - 3.97
      - 
-     - 4.034
+     - 4.029
      - extracted OTA
-     - step bench, CI run of 7bfde73
-     - missed, pending
+     - step_short bench, CI run of a4bf35c
+     - met
    * - loaded open-loop DC gain of the OTA, the plan's budget for the gain error (a0)
      - at least 60 dB
-     - 53.61
-     - 54.95
-     - 56.06
+     - 62.29
+     - 64.48
+     - 65.26
      - extracted OTA
-     - loop bench, CI run of 7bfde73
-     - missed, pending
+     - loop bench, CI run of a4bf35c
+     - met
+   * - loaded open-loop DC gain of the OTA at the low-supply crossing (a0_low_supply)
+     - at least 60 dB
+     - 61.73
+     - 
+     - 61.73
+     - extracted OTA
+     - loop bench, CI run of a4bf35c
+     - met
    * - common-mode loop gain at 10 Hz, real part with its sign, so that no inner positive loop dominates (t_cm_dc)
      - at least 10 V/V
-     - 233
-     - 302.4
-     - 427.7
+     - 1071
+     - 1750
+     - 3050
      - extracted OTA
-     - loop bench, CI run of 7bfde73
+     - loop bench, CI run of a4bf35c
      - met
    * - common-mode loop gain at 10 Hz at the low-supply crossing (t_cm_dc_low_supply)
      - at least 10 V/V
-     - 219
+     - 1004
      - 
-     - 219
+     - 1004
      - extracted OTA
-     - loop bench, CI run of 7bfde73
+     - loop bench, CI run of a4bf35c
      - met
    * - common-mode loop phase margin at the low-supply crossing (pm_cm_low_supply)
      - at least 45 deg
-     - 49.63
+     - 48.92
      - 
-     - 49.63
+     - 48.92
      - extracted OTA
-     - loop bench, CI run of 7bfde73
+     - loop bench, CI run of a4bf35c
      - met
    * - differential loop phase margin at the low-supply crossing (pm_dm_low_supply)
      - at least 55 deg
-     - 56.85
+     - 62.62
      - 
-     - 56.85
+     - 62.62
      - extracted OTA
-     - loop bench, CI run of 7bfde73
+     - loop bench, CI run of a4bf35c
      - met
    * - code held by the trim after start-up, never at either end of the range (held_code)
      - 1 to 62
-     - 28
+     - 30
      - 
-     - 37
+     - 36
      - extracted OTA
-     - system bench, CI run of 7bfde73
+     - system bench, CI run of a4bf35c
      - met
    * - worst error of a trim DAC bit weight, which adds to the half LSB that the search leaves (trim_weight)
      - -0.5 to 0.5 LSB
-     - 0.004928
-     - 0.005993
-     - 0.007969
+     - 0.004605
+     - 0.005931
+     - 0.008364
      - schematic DAC, read by the model bench
-     - model bench, CI run of 7bfde73
+     - model bench, CI run of a4bf35c
      - met
    * - 0.1% settling of a 0.8 Vpp differential output step, OTA core extracted (settle)
      - at most 250 ns
-     - 100
-     - 113.9
-     - 113.9
+     - 101.6
+     - 101.6
+     - 116.7
      - extracted OTA core alone
-     - step bench, CI run of 7bfde73
+     - step bench, CI run of a4bf35c
      - met
 
-All figures are from the CI run of commit 7bfde73 on a clean clone with an empty HOME (bash .ci/run), written into this table by ``doc/results.py``.
+All figures are from the CI run of commit a4bf35c on a clean clone with an empty HOME (bash .ci/run), written into this table by ``doc/results.py``.
 
 .. results-table-end
 
@@ -524,9 +558,9 @@ and the transistors for settling margins. The long linearity records of the mode
 Area
 ----
 
-The OTA core is drawn and measures 212.3 um by 282.4 um (59954 um2). The other analog blocks are not
+The OTA core is drawn and measures 137.6 um by 242.1 um (33318 um2). The other analog blocks are not
 drawn yet, and their area is an estimate from ``make area``: the device footprints of each netlist times
-the ratio of drawn area to device footprint of the OTA core (3.63). The trim SAR is placed and routed
+the ratio of drawn area to device footprint of the OTA core (1.85). The trim SAR is placed and routed
 by the kit's OpenROAD flow (``make flow``).
 
 .. list-table::
@@ -536,25 +570,25 @@ by the kit's OpenROAD flow (``make flow``).
      - Area (um2)
      - Source
    * - herd_ota
-     - 59954
+     - 33318
      - drawn layout
    * - herd_feedback
-     - 39743
+     - 20312
      - estimate
    * - herd_bias
-     - 10591
+     - 5410
      - estimate
    * - herd_trim_dac
-     - 2211
+     - 1129
      - estimate
    * - herd_switches
-     - 395
+     - 202
      - estimate
    * - herd_comparator
-     - 178
+     - 91
      - estimate
    * - analog total
-     - 113073, of which 53119 estimated
+     - 60462, of which 27144 estimated
      -
    * - herd_trim_sar
      - 2281 of cells in a 150 um by 150 um die
@@ -564,7 +598,7 @@ Curves
 ------
 
 The curves below were drawn by ``doc/plot_curves.py`` from the waveforms that the benches wrote at tt
-in the CI run of 7bfde73. ``make plots`` runs the same benches at tt with ``signoff sim`` and draws them
+in the CI run of a4bf35c. ``make plots`` runs the same benches at tt with ``signoff sim`` and draws them
 again.
 
 .. figure:: step_tt.png
@@ -600,7 +634,10 @@ again.
 Open items
 ----------
 
-The open-loop DC gain stays short of the plan's 60 dB, the gain over 20 seeds at slow exceeds the
-project's 4.03 while it stays within the specification's 4.04, and the noise stretch row is missed,
-because the feedback network alone gives about 18 nV/rtHz. ``signoff/pending`` lists each open item
-with its reason and best figure.
+After an overdrive the output common mode leaves 600 mV by 384 to 503 mV, against the project's
+100 mV. The differential output recovers within 378 ns and the common mode returns to its window within
+790 ns (overdrive bench, extracted OTA, CI run of a4bf35c), so you lose a few conversions after an
+overload, and the ADC must tolerate the excursion. The start-up reading misses over mismatch at the
+crossing of slow transistors with 95 C (up to 620 mV 2 us after the release, step bench with 20 seeds,
+extracted OTA, run outside CI), and the noise stretch row is missed, because the feedback network alone gives about
+18 nV/rtHz. ``signoff/pending`` lists each open item with its reason and best figure.

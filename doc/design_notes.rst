@@ -267,6 +267,23 @@ not allow. The bound belongs in the first stage, which must hold each X1 node wi
 operating voltage while it saturates, without adding conductance at X1 in operation. Until it does, the
 overdrive_cm row is missed at every corner, while overdrive_settle and overdrive_cm_settle are met.
 
+**The composite loads made the overdrive worse.** With the first stage of higher gain the common mode
+deviates by 503 mV at tt, 469 mV at slow and 384 mV at fast after the overdrive, and the differential
+output recovers in 246, 378 and 277 ns (overdrive bench, OTA core extracted). At tt the low X1 node sits
+at 0.11 V and the high one at 0.48 V during the overdrive, and CMG has wound up from 0.33 V to 0.39 V. At
+the release the high node falls to 0.18 V within 60 ns, its output rises to VDD at the 200 uA of its
+PMOS load, and the other output falls only as fast as its X1 node climbs back to 0.40 V, so the common
+mode reaches 1.10 V. CMG then falls to 0.1 V, and the CMFB shares, under a tenth of the load current,
+lift the X1 nodes back in about 250 ns. Two further changes were tried on the schematic (``signoff sim``
+of the overdrive bench in a scratch copy). Shares of four fingers with 28 load fingers, so that the
+CMFB carries twice the current, left the deviation at 340 to 467 mV, cut pm_cm at fast with 1.08 V to
+44.2 degrees and turned T_cm negative at slow, so they were not kept. An ideal diode that holds each X1
+node above 0.25 V, used only to find the mechanism, brought the deviation at tt to 212 mV and the
+differential recovery to 127 ns. A clamp that a transistor can make there would have to carry the load's
+39 uA within 0.15 V of the operating point while passing less than about 30 nA at it, so that it adds
+under 1 uS to X1, which a subthreshold device cannot do. The overdrive_cm row stays open in
+``signoff/pending``.
+
 Benches
 -------
 

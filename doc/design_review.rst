@@ -190,5 +190,127 @@ named. The logic-bench figures come from the CI run of commit 7bfde73.
      - After 2 us of 1.5 times full-scale overdrive the output common mode rises to 0.85 V and takes
        1.47 us at slow to return within 1 mV.
      - minor
-     - None. No row covers overdrive recovery.
-     - Not covered.
+     - None at the time. Case D3 below added the overdrive rows.
+     - ``overdrive_settle``, ``overdrive_cm`` and ``overdrive_cm_settle`` rows (D3).
+
+Signed-off design and first-stage change
+----------------------------------------
+
+The signed-off gain-4 design was run again at further cases, which gave D1 to D4. The change of the
+first and second stages that fixed D1 was then given to a reviewer who had no part in it, with the
+specification, the plan and the changed circuits, to break it at the worst corner. The reviewer ran
+the schematic of that change (commit cbb2eee) with ``signoff sim`` at the corners, at six crossings and
+over 20 seeds, and reported F1 to F11. Figures in the last column come from the CI run of commit
+a4bf35c with the OTA core extracted, unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Inside the loop at 10 Hz the first stage gave 28.4 dB at fast with 1.08 V, and A0 was 53.1 dB
+       there against the plan's 60 dB. The 8 um loads were two thirds of the 16.5 uS on X1.
+     - serious
+     - Composite loads (a 2 um by 8 um device under a 16 um by 1.04 um device on one gate), 2.08 um
+       tails and CMFB shares, and a 34 um driver at 200 uA that holds X1 at 0.34 V or more. The
+       conductance on X1 is 5.4 to 5.9 uS (``make x1``, table in ``doc/design_notes.rst``).
+     - ``a0`` row at every corner, 62.3 dB at fast and 64.5 dB at tt, and the new ``a0_low_supply``
+       row, 61.7 dB at fast with 1.08 V. ``gain_mismatch`` is met, 3.9705 to 4.0291.
+   * - D2
+     - The layout script read the netlists, placed rows of units and searched free tracks for every
+       net. Its device footprints filled 27% of 59954 um2, and it drew two Metal2 tracks 0.01 um apart
+       on a device with 1 um fingers.
+     - serious
+     - ``layout/herd_ota.py`` writes out the placement of each group and the track of each net,
+       mirrored about the input pair's axis, with no placer, router or track search. The core is
+       137.6 um by 242.1 um with 54% filled by device footprints.
+     - ``signoff/herd_ota.toml`` (DRC, LVS, extraction, step bench and two faults), the pytest case that
+       draws 1 um fingers with a free source through the kit's DRC, and ``make rules``. Extracted
+       against schematic, pm_dm loses 0.5 degrees and pm_cm 1.2 degrees at fast (loop bench).
+   * - D3
+     - A source at three times full scale left the output common mode at 564 mV (slow) and 713 mV
+       (fast) and let it peak at 965 mV during the recovery.
+     - moderate
+     - The cause is in the first stage and the CMFB's small authority over it (``doc/design_notes.rst``,
+       Overdrive recovery). Three attempts did not bound it, and the composite loads made it worse.
+     - ``overdrive_settle`` and ``overdrive_cm_settle`` rows are met. ``overdrive_cm`` is missed at every
+       corner, 384 to 503 mV against 100 mV, and stands in ``signoff/pending``.
+   * - D4
+     - model_settle read 14.3% at fast because the model's second overshoot (0.104% of the step)
+       exceeded the transistors' (0.086%) and the 0.1% time jumped to a later crossing.
+     - moderate
+     - ``model/fit.py`` refits the second pole, the zero, the input pole and the delay to the
+       transistors' own step, so that the ringing near the band matches.
+     - ``model_settle`` row at every corner, within 0.2% of the transistors.
+   * - F1
+     - model_settle read -16.2% at tt on the changed circuits with the earlier model fit, because the
+       transistors' undershoot sat on the 0.1% band.
+     - serious
+     - The refit of D4, which reads -0.001% at tt on the changed circuits (model bench on the
+       schematic).
+     - ``model_settle`` row at every corner.
+   * - F2
+     - ``tests/test_sizing_table.py`` failed for every changed device, so CI would stop before signoff.
+     - serious
+     - ``sizing/devices.csv`` has a row for each device of the composites, and ``doc/sizing.rst`` was
+       written again.
+     - ``make check`` in CI.
+   * - F3
+     - With a scratch gain-2 network (17 kOhm Rf) at slow, T_cm at 10 Hz was -8787 and negative in 16 of
+       20 seeds, so the inner common-mode loop is about 1.18 at gain 2 against 0.43 at gain 4. The tail
+       has only 33 mV above saturation at a 0.33 V summing node.
+     - moderate
+     - None at gain 4, where the loop stays near 0.5 at slow over the seeds. The gain-2 network must
+       give the tail more headroom or lower the common-mode impedance at X1.
+     - ``t_cm_dc`` row at gain 4, 1071 at fast and 3050 at slow. Open for the programmable gain.
+   * - F4
+     - pm_cm at fast with 1.08 V fell from 54.1 to 50.0 degrees on the schematic, because the 2.08 um
+       shares and CMO diode lower the CMG pole. With the unselected gain strings of the programmable
+       gain it is projected near 44 degrees after extraction.
+     - moderate
+     - None at gain 4. Shares at 1.04 um restore the pole but cost 1.1 dB of A0 at fast with 1.08 V.
+     - ``pm_cm_low_supply`` row, 48.9 degrees extracted. Open for the programmable gain (G1).
+   * - F5
+     - The overdrive recovery took about twice as long as before, and the common mode peaked at 1094 mV
+       at tt.
+     - moderate
+     - As D3.
+     - The overdrive rows (D3).
+   * - F6
+     - The gain over 20 seeds at slow reached 4.0306 against the project's 4.03 with the 2.5 um trim.
+     - moderate
+     - The Rf trim segment is 2.2 um, which centres the extracted gain over the seeds.
+     - ``gain_mismatch`` row, 3.9705 at fast and 4.0291 at slow over 20 seeds.
+   * - F7
+     - At slow transistors with 95 C the start-up reading reached 615.4 mV in one of 20 seeds.
+     - minor
+     - None. The crossing is listed in ``signoff/pending`` with its extracted figures.
+     - ``signoff sim`` of the step bench at slow with temp=95 and 20 seeds, 606.6 to 619.7 mV extracted.
+   * - F8
+     - At the fast corner with full output swing X1 falls to 0.33 V, the upper load device sits up to
+       37 mV inside its saturation voltage, and A0 falls to 60.4 dB at fast with 1.08 V. The comments
+       claimed 0.34 V at every corner.
+     - minor
+     - The comments give the range at rest and the loss at full swing.
+     - ``a0_low_supply`` row (at rest).
+   * - F9
+     - The composite's comment gave its W/L ratio as 124, where it is 62.
+     - minor
+     - Corrected.
+     - Reading of ``circuits/herd_stage1.sp``.
+   * - F10
+     - The slew rate fitted by the model bench is 44, 40 and 49 V/us at tt, slow and fast, against the
+       plan's 50 V/us per side.
+     - minor
+     - None. Settling is 102 to 119 ns against 250 ns.
+     - ``settle`` row.
+   * - F11
+     - The op-point deck was not committed and the Makefile had no x1 target.
+     - minor
+     - ``sizing/x1_op.sp`` and ``sizing/x1.sh`` are committed behind ``make x1``.
+     - ``make x1``.
