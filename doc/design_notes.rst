@@ -201,6 +201,20 @@ shares need 5.1 to 5.9 uA of share current where the loads left about 4 uA, so t
 balance and vocm read 586 mV at slow. The loads went from 30 to 31 fingers per side, which puts vocm at
 598 to 601 mV at the corners on the schematic.
 
+**The differential margin at the fast corner sat just under 60 degrees after extraction.** With the
+drawn composite loads, pm_dm read 59.9 degrees at fast and 59.6 degrees at fast with 1.08 V, and the
+unselected strings of the other gains will cost a few more. The Rf lead capacitors went from 0.32 pF to
+0.36 pF, which gives 63.0 and 62.6 degrees there and settles the tt step in 102 ns (loop and step benches,
+OTA core extracted). With the lead capacitors joined to the middle of the Rf strings, as the
+lead_cap_midpoint fault plants them, pm_dm reads 38.6 to 46.9 degrees, so the pm_dm row still catches
+that slip.
+
+**The higher open-loop gain moved the gain up by 0.6%.** The smaller loop-gain error left the gain at
+4.05 at slow and 4.00 at fast with 1.08 V on the 7.2 um Rf trim segment (schematic). The segment is now 2.2 um,
+which gives 3.9705 to 4.0291 over the 20 seeds at fast and at slow with the OTA core extracted, within
+the project's 3.97 to 4.03 by under 0.001 at each end. The spread is the fixed 500 Ohm source against
+the rppd corners and the seeds, so no trim can widen both margins.
+
 Overdrive recovery
 ------------------
 
@@ -494,7 +508,8 @@ coupling from each output to VBP is 8.9 fF.
 
 The extracted core costs at most 0.6 degrees of pm_dm and 1.3 degrees of pm_cm against the schematic
 (``signoff sim signoff/herd.toml loop --corner tt -j 3`` and ``--corner fast``, with and without
-``--schematic``; the fast run includes the 1.08 V crossing):
+``--schematic``; the fast run includes the 1.08 V crossing; these runs had the earlier 0.32 pF Rf lead
+capacitors):
 
 ============== ============ ============ ============ ============ ========== ==========
 corner         pm_dm sch.   pm_dm ext.   pm_cm sch.   pm_cm ext.   A0 sch.    A0 ext.
