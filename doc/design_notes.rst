@@ -201,6 +201,15 @@ shares need 5.1 to 5.9 uA of share current where the loads left about 4 uA, so t
 balance and vocm read 586 mV at slow. The loads went from 30 to 31 fingers per side, which puts vocm at
 598 to 601 mV at the corners on the schematic.
 
+**Start-up readings at hot crossings came in late.** ``make crossings`` on the composite loads found
+release_low at 574.4 mV with ff transistors, wcs passives, 1.32 V and 95 C, and at 581.8 mV at tt with
+95 C, and the start-up from VDD at 1.08 V at 563.3 and 584.2 mV there (limit 585 mV, OTA core extracted).
+At the first crossing the outputs rise to VDD 1 us after the release, return 0.6 us later, and undershoot
+to 574 mV at the 2 us reading before they settle at 599 mV half a microsecond later. The first stage's
+higher impedance lets X1 swing further while VBN and CMG come up, and the CM loop then takes longer to
+pull the outputs back. The earlier first stage read 598.0 to 602.8 mV at the same crossings. No fix went
+in, and the cases stand in ``signoff/pending``.
+
 **The differential margin at the fast corner sat just under 60 degrees after extraction.** With the
 drawn composite loads, pm_dm read 59.9 degrees at fast and 59.6 degrees at fast with 1.08 V, and the
 unselected strings of the other gains will cost a few more. The Rf lead capacitors went from 0.32 pF to
@@ -598,14 +607,19 @@ swing and leaves the gain-bandwidth to Cc. The same fit then gives -87.4 dBc.
 poles, a zero and a delay up to six times the crossover) put the model's second overshoot at 0.104% of
 the step against the transistors' 0.086%, so the model left the 0.8 mV band one ring later and
 model_settle read 14.3% against 15%. A fit of the loop gain in frequency does not weigh the late
-ringing, which sits near the band and decides which crossing is the last. The fit now takes the loop fit as its start and fits the second
-pole, the zero and the input pole to the transistors' own step from the same transient, for each delay
-of the model's 0.1 ns grid within 0.3 ns of the loop fit's, while A0 and the gain-bandwidth stay those
-of the loop. The step error is weighed relative to its size down to 0.03% of the step, so that the
-ringing near the band counts as much as the overshoot. A Python copy of the model's state update steps
-the loop for the fit, and a test holds it to the Icarus model within 1 uV. The second overshoot at
-fast is now 0.089%, and the model bench (``signoff sim signoff/herd.toml model``, OTA core extracted)
-reads:
+ringing, which sits near the band and decides which crossing is the last. The fit now takes the loop
+fit as its start and fits the second pole, the zero and the input pole to the transistors' small step
+of the same transient (the source from -0.15 V to -0.1 V, 0.2 V at the output), for each delay of the
+model's 0.1 ns grid within 0.3 ns of the loop fit's, while A0 and the gain-bandwidth stay those of the
+loop. The step error is weighed relative to its size down to 0.03% of the step, so that the ringing
+near the band counts as much as the overshoot. A Python copy of the model's state update steps the loop
+for the fit, and a test holds it to the Icarus model within 1 uV.
+
+**A fit to the full-scale step made the comparison circular.** The first version of the step refit
+took the 0.8 Vpp step itself, which the model bench then compares with the model, and read -0.03 to
+0.35% at the corners (CI run of a4bf35c). The fit now uses the small step, and the full-scale step stays out of it, so that
+model_settle compares a prediction with the transistors. The model bench (``signoff sim
+signoff/herd.toml model``, OTA core extracted, composite first-stage loads) reads:
 
 .. list-table::
    :header-rows: 1
@@ -615,17 +629,20 @@ reads:
      - Transistors
      - settle_error_pct
    * - tt
-     - 114.0 ns
-     - 113.7 ns
-     - 0.26
+     - 98.8 ns
+     - 101.8 ns
+     - -2.91
    * - slow
-     - 100.2 ns
-     - 100.2 ns
-     - -0.01
+     - 113.8 ns
+     - 114.0 ns
+     - -0.17
    * - fast
-     - 107.9 ns
-     - 107.8 ns
-     - 0.12
+     - 122.7 ns
+     - 116.6 ns
+     - 5.25
+
+On the schematic at slow the loop fit leaves 5.1% rms error, above the fit's own bound, and the model
+bench stops there. The extracted core, which CI and ``make model`` use, fits within the bound.
 
 The defaults of ``herd_model.sv`` stay at the loop fit at tt, since the logic bench runs on them and
 its listed miss (the full-scale source near a code boundary) passes with the step refit's dynamics at

@@ -246,7 +246,8 @@ a4bf35c with the OTA core extracted, unless a run is named.
      - moderate
      - ``model/fit.py`` refits the second pole, the zero, the input pole and the delay to the
        transistors' own step, so that the ringing near the band matches.
-     - ``model_settle`` row at every corner, within 0.2% of the transistors.
+     - ``model_settle`` row at every corner. The refit takes the small step of the block transient, so
+       the full-scale step that the row compares is a prediction, within 6% at every corner.
    * - F1
      - model_settle read -16.2% at tt on the changed circuits with the earlier model fit, because the
        transistors' undershoot sat on the 0.1% band.
@@ -288,9 +289,11 @@ a4bf35c with the OTA core extracted, unless a run is named.
      - ``gain_mismatch`` row, 3.9705 at fast and 4.0291 at slow over 20 seeds.
    * - F7
      - At slow transistors with 95 C the start-up reading reached 615.4 mV in one of 20 seeds.
-     - minor
-     - None. The crossing is listed in ``signoff/pending`` with its extracted figures.
-     - ``signoff sim`` of the step bench at slow with temp=95 and 20 seeds, 606.6 to 619.7 mV extracted.
+     - moderate
+     - None. ``make crossings`` then found start-up readings missed at fast transistors with wcs
+       passives and at tt with 95 C as well. The cases are listed in ``signoff/pending``.
+     - ``signoff sim`` of the step bench at slow with temp=95 and 20 seeds, 606.6 to 619.7 mV extracted,
+       and ``doc/crossings.rst``.
    * - F8
      - At the fast corner with full output swing X1 falls to 0.33 V, the upper load device sits up to
        37 mV inside its saturation voltage, and A0 falls to 60.4 dB at fast with 1.08 V. The comments

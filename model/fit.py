@@ -443,9 +443,10 @@ def fit(loop_path, tran_path, f_max_factor=6.0):
     large = ((plus_large - minus_large) / 2, (plus_large - minus_large) / 0.3)
     squeeze = compression(small, large, a0, rf / (rf + rin + SOURCE_OHM))
 
-    # Refit the dynamics to the transistors' step, so that the ringing near the band matches
+    # Refit the dynamics to the transistors' small step, so that the ringing near the band matches
     # The loop fit alone leaves the late overshoots some 20% apart, which is enough to move the
-    # 0.1% settling time to another crossing.
+    # 0.1% settling time to another crossing. The full-scale step is kept out of the fit, so that
+    # the model bench compares a prediction with it.
     loop_fit = {
         "a0": a0,
         "p1_hz": p1,
@@ -458,7 +459,9 @@ def fit(loop_path, tran_path, f_max_factor=6.0):
         "slew_v_per_s": slew,
         "compression": squeeze,
     }
-    dynamics, ringing = fit_ringing(loop_fit, time, tran["vod"], 9.5e-6, (9.4e-6, 9.49e-6), (10.4e-6, 10.49e-6))
+    small_step = time < 9.5e-6
+    dynamics, ringing = fit_ringing(loop_fit, time[small_step], tran["vod"][small_step], 8.5e-6,
+                                    (8.4e-6, 8.49e-6), (9.4e-6, 9.49e-6), before=-0.15, after=-0.1)
 
     return {
         "a0": a0,
