@@ -27,7 +27,7 @@ The amplifier is a two-stage Miller OTA. The first stage is a source-degenerated
 loads, each a composite of an 8 um device under a wide 1.04 um device on one gate, which gives the
 stage 37 to 39 dB (``make x1``, schematic). The second stage is an NMOS common-source driver with PMOS
 loads and 0.85 pF Miller capacitors. The loaded open-loop gain is 61.7 dB or more at every corner and at
-the fast corner with 1.08 V (loop bench, extracted OTA, CI run of a4bf35c). A common-mode loop senses the outputs with an rhigh divider, compares them with VOCM and
+the fast corner with 1.08 V (loop bench, extracted OTA, CI run of 8a1bdd0). A common-mode loop senses the outputs with an rhigh divider, compares them with VOCM and
 drives part of each first-stage load. The gain is set by rppd resistors: Rin is 8 kOhm, Rf is 34 kOhm
 with a short trim segment, and the 500 Ohm per side of the source counts as part of Rin, so you must
 drive HERD from a 1 kOhm differential source for a gain of 4. A 0.36 pF lead capacitor across each Rf
@@ -129,7 +129,7 @@ limits are the specification's unless marked as the project's own.
      - 101.8
      - 116.6
      - extracted OTA
-     - step bench, CI run of a4bf35c
+     - step bench, CI run of 8a1bdd0
      - met
    * - differential loop phase margin (pm_dm)
      - at least 55 deg
@@ -137,7 +137,7 @@ limits are the specification's unless marked as the project's own.
      - 71.09
      - 77.81
      - extracted OTA
-     - loop bench, CI run of a4bf35c
+     - loop bench, CI run of 8a1bdd0
      - met
    * - common-mode loop phase margin (pm_cm)
      - at least 45 deg
@@ -145,7 +145,7 @@ limits are the specification's unless marked as the project's own.
      - 60.22
      - 65.69
      - extracted OTA
-     - loop bench, CI run of a4bf35c
+     - loop bench, CI run of 8a1bdd0
      - met
    * - closed-loop gain from the source's open-circuit voltage (1% error) (gain)
      - 3.96 to 4.04 V/V
@@ -153,7 +153,7 @@ limits are the specification's unless marked as the project's own.
      - 4.001
      - 4.024
      - extracted OTA
-     - step bench, CI run of a4bf35c
+     - step bench, CI run of 8a1bdd0
      - met
    * - output common mode (vocm)
      - 585 to 615 mV
@@ -161,7 +161,7 @@ limits are the specification's unless marked as the project's own.
      - 600.4
      - 601
      - extracted OTA
-     - step bench, CI run of a4bf35c
+     - step bench, CI run of 8a1bdd0
      - met
    * - THD at 1 MHz and 0.8 Vpp differential output (thd)
      - at most -60 dBc
@@ -169,7 +169,7 @@ limits are the specification's unless marked as the project's own.
      - -80.46
      - -76.59
      - extracted OTA
-     - thd bench, CI run of a4bf35c
+     - thd bench, CI run of 8a1bdd0
      - met
    * - input offset after the start-up trim, every sample (offset_trimmed)
      - -0.6 to 0.6 mV
@@ -177,7 +177,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 0.2846
      - extracted OTA
-     - system bench, CI run of a4bf35c
+     - system bench, CI run of 8a1bdd0
      - met
    * - supply current (idd)
      - at most 1.2 mA
@@ -185,7 +185,7 @@ limits are the specification's unless marked as the project's own.
      - 0.5602
      - 0.5602
      - extracted OTA
-     - step bench, CI run of a4bf35c
+     - step bench, CI run of 8a1bdd0
      - met
    * - closed-loop gain after start-up calibration, whole IP (function_tt)
      - 3.96 to 4.04 V/V
@@ -193,7 +193,7 @@ limits are the specification's unless marked as the project's own.
      - 4.001
      - 4.001
      - extracted OTA
-     - system bench, CI run of a4bf35c
+     - system bench, CI run of 8a1bdd0
      - met
    * - closed-loop gain after start-up calibration, whole IP (function)
      - 3.96 to 4.04 V/V
@@ -201,7 +201,7 @@ limits are the specification's unless marked as the project's own.
      - 4.001
      - 4.024
      - extracted OTA
-     - system bench, CI run of a4bf35c
+     - system bench, CI run of 8a1bdd0
      - met
    * - output common mode 2 us after the supply ramp (startup)
      - 585 to 615 mV
@@ -209,15 +209,15 @@ limits are the specification's unless marked as the project's own.
      - 602.7
      - 602.7
      - extracted OTA
-     - step bench, CI run of a4bf35c
+     - step bench, CI run of 8a1bdd0
      - met
    * - model 0.1% settling time against the transistor result (model_settle)
      - -15 to 15 %
-     - -0.0313
-     - 0.0593
-     - 0.354
+     - -2.91
+     - -2.91
+     - 5.25
      - model against the extracted OTA
-     - model bench, CI run of a4bf35c
+     - model bench, CI run of 8a1bdd0
      - met
    * - self-checking logic bench failures (logic_bench)
      - at most 0
@@ -225,7 +225,7 @@ limits are the specification's unless marked as the project's own.
      - 0
      - 0
      - RTL around the model
-     - logic bench, CI run of a4bf35c
+     - logic bench, CI run of 8a1bdd0
      - met
    * - unknown outputs after reset (logic_reset)
      - at most 0
@@ -233,7 +233,7 @@ limits are the specification's unless marked as the project's own.
      - 0
      - 0
      - RTL around the model
-     - logic bench, CI run of a4bf35c
+     - logic bench, CI run of 8a1bdd0
      - met
    * - worst setup slack, slow corner (flow_setup)
      - at least 0 ns
@@ -241,7 +241,7 @@ limits are the specification's unless marked as the project's own.
      - 49.34
      - 49.34
      - routed trim SAR
-     - flow bench, CI run of a4bf35c
+     - flow bench, CI run of 8a1bdd0
      - met
    * - worst hold slack, fast corner (flow_hold)
      - at least 0 ns
@@ -249,7 +249,7 @@ limits are the specification's unless marked as the project's own.
      - 0.1231
      - 0.1231
      - routed trim SAR
-     - flow bench, CI run of a4bf35c
+     - flow bench, CI run of 8a1bdd0
      - met
    * - violations after detailed routing (flow_route)
      - at most 0
@@ -257,7 +257,7 @@ limits are the specification's unless marked as the project's own.
      - 0
      - 0
      - routed trim SAR
-     - flow bench, CI run of a4bf35c
+     - flow bench, CI run of 8a1bdd0
      - met
    * - input offset before trim (reported only) (offset_untrimmed)
      - reported only
@@ -265,7 +265,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 1.151
      - extracted OTA
-     - system bench, CI run of a4bf35c
+     - system bench, CI run of 8a1bdd0
      - reported
    * - input-referred noise at 1 MHz, estimated from .noise (noise)
      - at most 20 nV/rtHz, stretch
@@ -273,7 +273,7 @@ limits are the specification's unless marked as the project's own.
      - 24.22
      - 26.29
      - extracted OTA
-     - noise bench, CI run of a4bf35c
+     - noise bench, CI run of 8a1bdd0
      - missed (stretch), pending
    * - input offset after a start-up trim with a 0.1 V differential source (offset_fullscale_source)
      - -0.6 to 0.6 mV
@@ -281,7 +281,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 0.2846
      - extracted OTA
-     - system bench, CI run of a4bf35c
+     - system bench, CI run of 8a1bdd0
      - met
    * - overshoot of the output common mode after a 10 mV step of VOCM, in percent of the output step (cm_overshoot)
      - at most 30 %
@@ -289,7 +289,7 @@ limits are the specification's unless marked as the project's own.
      - 15.71
      - 25.92
      - extracted OTA
-     - cmstep bench, CI run of a4bf35c
+     - cmstep bench, CI run of 8a1bdd0
      - met
    * - 1% settling of the output common mode after a 10 mV step of VOCM, reported as 1 ms where it rings on to the end of the run (cm_settle)
      - at most 2000 ns
@@ -297,7 +297,7 @@ limits are the specification's unless marked as the project's own.
      - 687.3
      - 860.4
      - extracted OTA
-     - cmstep bench, CI run of a4bf35c
+     - cmstep bench, CI run of 8a1bdd0
      - met
    * - 0.1% recovery of the differential output after 3 us at three times full scale, with the source stepped to -0.1 V (overdrive_settle)
      - at most 500 ns
@@ -305,7 +305,7 @@ limits are the specification's unless marked as the project's own.
      - 245.6
      - 378.1
      - extracted OTA
-     - overdrive bench, CI run of a4bf35c
+     - overdrive bench, CI run of 8a1bdd0
      - met
    * - largest deviation of the output common mode from 600 mV from the end of the overdrive on (overdrive_cm)
      - at most 100 mV
@@ -313,7 +313,7 @@ limits are the specification's unless marked as the project's own.
      - 503.4
      - 503.4
      - extracted OTA
-     - overdrive bench, CI run of a4bf35c
+     - overdrive bench, CI run of 8a1bdd0
      - missed, pending
    * - time until the output common mode stays within 15 mV of its final value after the overdrive, 1 ms where it never does (overdrive_cm_settle)
      - at most 1000 ns
@@ -321,7 +321,7 @@ limits are the specification's unless marked as the project's own.
      - 790.1
      - 790.1
      - extracted OTA
-     - overdrive bench, CI run of a4bf35c
+     - overdrive bench, CI run of 8a1bdd0
      - met
    * - output common mode within 10 mV of 600 mV, the worst of zero differential and both step levels (vocm_centred)
      - 590 to 610 mV
@@ -329,7 +329,7 @@ limits are the specification's unless marked as the project's own.
      - 600.4
      - 601
      - extracted OTA
-     - step bench, CI run of a4bf35c
+     - step bench, CI run of 8a1bdd0
      - met
    * - output common mode within 10 mV of 600 mV at the low-supply crossing (vocm_low_supply)
      - 590 to 610 mV
@@ -337,7 +337,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 598.1
      - extracted OTA
-     - step bench, CI run of a4bf35c
+     - step bench, CI run of 8a1bdd0
      - met
    * - output common mode over 20 mismatch seeds at every corner (vocm_mismatch)
      - 585 to 615 mV
@@ -345,7 +345,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 608.7
      - extracted OTA
-     - step_short bench, CI run of a4bf35c
+     - step_short bench, CI run of 8a1bdd0
      - met
    * - output common mode 2 us after the outputs are released from VDD (startup_low_supply)
      - 585 to 615 mV
@@ -353,7 +353,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 589.1
      - extracted OTA
-     - step bench, CI run of a4bf35c
+     - step bench, CI run of 8a1bdd0
      - met
    * - output common mode 2 us after a 1 us supply ramp, with the outputs free and the bias present (powerup)
      - 585 to 615 mV
@@ -361,7 +361,7 @@ limits are the specification's unless marked as the project's own.
      - 600.4
      - 601
      - extracted OTA
-     - powerup bench, CI run of a4bf35c
+     - powerup bench, CI run of 8a1bdd0
      - met
    * - output common mode 2 us after outputs held at ground are released as the bias starts (release_low)
      - 585 to 615 mV
@@ -369,7 +369,7 @@ limits are the specification's unless marked as the project's own.
      - 602.9
      - 602.9
      - extracted OTA
-     - release_low bench, CI run of a4bf35c
+     - release_low bench, CI run of 8a1bdd0
      - met
    * - closed-loop gain within 0.75% of 4 (gain_centred)
      - 3.97 to 4.03 V/V
@@ -377,7 +377,7 @@ limits are the specification's unless marked as the project's own.
      - 4.001
      - 4.024
      - extracted OTA
-     - step bench, CI run of a4bf35c
+     - step bench, CI run of 8a1bdd0
      - met
    * - closed-loop gain within 0.75% of 4 at the low-supply crossing (gain_low_supply)
      - 3.97 to 4.03 V/V
@@ -385,7 +385,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 3.974
      - extracted OTA
-     - step bench, CI run of a4bf35c
+     - step bench, CI run of 8a1bdd0
      - met
    * - closed-loop gain over 20 mismatch seeds (gain_mismatch)
      - 3.97 to 4.03 V/V
@@ -393,7 +393,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 4.029
      - extracted OTA
-     - step_short bench, CI run of a4bf35c
+     - step_short bench, CI run of 8a1bdd0
      - met
    * - loaded open-loop DC gain of the OTA, the plan's budget for the gain error (a0)
      - at least 60 dB
@@ -401,7 +401,7 @@ limits are the specification's unless marked as the project's own.
      - 64.48
      - 65.26
      - extracted OTA
-     - loop bench, CI run of a4bf35c
+     - loop bench, CI run of 8a1bdd0
      - met
    * - loaded open-loop DC gain of the OTA at the low-supply crossing (a0_low_supply)
      - at least 60 dB
@@ -409,7 +409,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 61.73
      - extracted OTA
-     - loop bench, CI run of a4bf35c
+     - loop bench, CI run of 8a1bdd0
      - met
    * - common-mode loop gain at 10 Hz, real part with its sign, so that no inner positive loop dominates (t_cm_dc)
      - at least 10 V/V
@@ -417,7 +417,7 @@ limits are the specification's unless marked as the project's own.
      - 1750
      - 3050
      - extracted OTA
-     - loop bench, CI run of a4bf35c
+     - loop bench, CI run of 8a1bdd0
      - met
    * - common-mode loop gain at 10 Hz at the low-supply crossing (t_cm_dc_low_supply)
      - at least 10 V/V
@@ -425,7 +425,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 1004
      - extracted OTA
-     - loop bench, CI run of a4bf35c
+     - loop bench, CI run of 8a1bdd0
      - met
    * - common-mode loop phase margin at the low-supply crossing (pm_cm_low_supply)
      - at least 45 deg
@@ -433,7 +433,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 48.92
      - extracted OTA
-     - loop bench, CI run of a4bf35c
+     - loop bench, CI run of 8a1bdd0
      - met
    * - differential loop phase margin at the low-supply crossing (pm_dm_low_supply)
      - at least 55 deg
@@ -441,7 +441,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 62.62
      - extracted OTA
-     - loop bench, CI run of a4bf35c
+     - loop bench, CI run of 8a1bdd0
      - met
    * - code held by the trim after start-up, never at either end of the range (held_code)
      - 1 to 62
@@ -449,7 +449,7 @@ limits are the specification's unless marked as the project's own.
      - 
      - 36
      - extracted OTA
-     - system bench, CI run of a4bf35c
+     - system bench, CI run of 8a1bdd0
      - met
    * - worst error of a trim DAC bit weight, which adds to the half LSB that the search leaves (trim_weight)
      - -0.5 to 0.5 LSB
@@ -457,7 +457,7 @@ limits are the specification's unless marked as the project's own.
      - 0.005931
      - 0.008364
      - schematic DAC, read by the model bench
-     - model bench, CI run of a4bf35c
+     - model bench, CI run of 8a1bdd0
      - met
    * - 0.1% settling of a 0.8 Vpp differential output step, OTA core extracted (settle)
      - at most 250 ns
@@ -465,10 +465,10 @@ limits are the specification's unless marked as the project's own.
      - 101.6
      - 116.7
      - extracted OTA core alone
-     - step bench, CI run of a4bf35c
+     - step bench, CI run of 8a1bdd0
      - met
 
-All figures are from the CI run of commit a4bf35c on a clean clone with an empty HOME (bash .ci/run), written into this table by ``doc/results.py``.
+All figures are from the CI run of commit 8a1bdd0 on a clean clone with an empty HOME (bash .ci/run), written into this table by ``doc/results.py``.
 
 .. results-table-end
 
@@ -598,7 +598,7 @@ Curves
 ------
 
 The curves below were drawn by ``doc/plot_curves.py`` from the waveforms that the benches wrote at tt
-in the CI run of a4bf35c. ``make plots`` runs the same benches at tt with ``signoff sim`` and draws them
+in the CI run of 8a1bdd0. ``make plots`` runs the same benches at tt with ``signoff sim`` and draws them
 again.
 
 .. figure:: step_tt.png
@@ -636,8 +636,8 @@ Open items
 
 After an overdrive the output common mode leaves 600 mV by 384 to 503 mV, against the project's
 100 mV. The differential output recovers within 378 ns and the common mode returns to its window within
-790 ns (overdrive bench, extracted OTA, CI run of a4bf35c), so you lose a few conversions after an
-overload, and the ADC must tolerate the excursion. The start-up reading misses over mismatch at the
-crossing of slow transistors with 95 C (up to 620 mV 2 us after the release, step bench with 20 seeds,
-extracted OTA, run outside CI), and the noise stretch row is missed, because the feedback network alone gives about
+790 ns (overdrive bench, extracted OTA, CI run of 8a1bdd0), so you lose a few conversions after an
+overload, and the ADC must tolerate the excursion. The start-up readings miss at hot corner crossings
+run outside CI, where the output common mode is still recovering 2 us after a release (563 to 620 mV,
+``crossings.rst`` and the step bench with 20 seeds at slow and 95 C, extracted OTA), and the noise stretch row is missed, because the feedback network alone gives about
 18 nV/rtHz. ``signoff/pending`` lists each open item with its reason and best figure.

@@ -201,7 +201,7 @@ first and second stages that fixed D1 was then given to a reviewer who had no pa
 specification, the plan and the changed circuits, to break it at the worst corner. The reviewer ran
 the schematic of that change (commit cbb2eee) with ``signoff sim`` at the corners, at six crossings and
 over 20 seeds, and reported F1 to F11. Figures in the last column come from the CI run of commit
-a4bf35c with the OTA core extracted, unless a run is named.
+8a1bdd0 with the OTA core extracted, unless a run is named.
 
 .. list-table::
    :header-rows: 1

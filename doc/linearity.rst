@@ -2,7 +2,7 @@ Linearity records
 =================
 
 The records on this page come from the real-number model alone, not from the transistors. The
-parameters are those that the model bench fitted at the typical corner in the CI run of commit a4bf35c
+parameters are those that the model bench fitted at the typical corner in the CI run of commit 8a1bdd0
 (``/work/ci-check/build/signoff/herd/spec/model/tt/herd_params.vh``), and the model ran with a time step of 0.5 ns. The model contains the fitted
 open-loop gain, two poles, a zero and an excess delay of the loop, the source path's lag, a slew limit,
 the feedback ratio and a first-stage loss that grows with the swing, fitted from the closed-loop chord
@@ -43,7 +43,7 @@ The source drives a 10-bit ADC that samples at 10 MS/s over a differential range
      - reported
    * - Same sine, sampled by the 10-bit ADC
      - THD (dBc)
-     - -89.9
+     - -86.1
      - at most -60
      - met
    * - Same sine, sampled by the 10-bit ADC

@@ -22,7 +22,7 @@ open-loop output with a StrongARM comparator.
 ## Results
 
 <!-- results-table-start -->
-Every figure below comes from the CI run of commit a4bf35c on a clean clone with an empty HOME (bash .ci/run). `signoff run signoff/herd.toml` ended `OPEN`. `signoff run signoff/herd_ota.toml` ended `PASS`.
+Every figure below comes from the CI run of commit 8a1bdd0 on a clean clone with an empty HOME (bash .ci/run). `signoff run signoff/herd.toml` ended `OPEN`. `signoff run signoff/herd_ota.toml` ended `PASS`.
 Min and max cover every corner and seed that the row names, and typ is the nominal run at tt. The limits are the specification's, and the rows that the specification does not name are the project's own. This table is written by `doc/results.py` from that run.
 
 | Row | Limit | Min | Typ | Max | Runs | Source | Status |
@@ -38,7 +38,7 @@ Min and max cover every corner and seed that the row names, and typ is the nomin
 | herd: function_tt: closed-loop gain after start-up calibration, whole IP | 3.96 to 4.04 V/V | 4.001 | 4.001 | 4.001 | 1 | extracted OTA | met |
 | herd: function: closed-loop gain after start-up calibration, whole IP | 3.96 to 4.04 V/V | 3.975 | 4.001 | 4.024 | 3 | extracted OTA | met |
 | herd: startup: output common mode 2 us after the supply ramp | 585 to 615 mV | 597.7 | 602.7 | 602.7 | 3 | extracted OTA | met |
-| herd: model_settle: model 0.1% settling time against the transistor result | -15 to 15 % | -0.0313 | 0.0593 | 0.354 | 3 | model against the extracted OTA | met |
+| herd: model_settle: model 0.1% settling time against the transistor result | -15 to 15 % | -2.91 | -2.91 | 5.25 | 3 | model against the extracted OTA | met |
 | herd: logic_bench: self-checking logic bench failures | at most 0 | 0 | 0 | 0 | 1 | RTL around the model | met |
 | herd: logic_reset: unknown outputs after reset | at most 0 | 0 | 0 | 0 | 1 | RTL around the model | met |
 | herd: flow_setup: worst setup slack, slow corner | at least 0 ns | 49.34 | 49.34 | 49.34 | 1 | routed trim SAR | met |
@@ -75,10 +75,10 @@ Min and max cover every corner and seed that the row names, and typ is the nomin
 The logic bench also ran one listed miss, a full-scale source with an offset 0.1 LSB from a code
 boundary, which ends one code off and is kept in `signoff/pending`. The three planted faults of
 `signoff/herd.toml` and the two of `signoff/herd_ota.toml` were each caught in that run. The whole CI run
-took 21 minutes on 8 cores, of which `signoff run signoff/herd.toml` spent 976 s on its rows and 113 s on
+took 21 minutes on 8 cores, of which `signoff run signoff/herd.toml` spent 957 s on its rows and 130 s on
 its faults. The overdrive_cm row is missed at every corner and stands in `signoff/pending` with its three
-attempts. The start-up row also misses over 20 seeds at the crossing of slow transistors with 95 C, which
-CI does not run, and is listed there too.
+attempts. The start-up readings also miss at hot corner crossings that CI does not run (`make crossings`
+and 20 seeds at slow with 95 C), and those cases are listed there too.
 
 ## Getting started
 
@@ -125,7 +125,7 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | `logic/` | trim SAR RTL, its d_cosim build, its self-checking bench around the model and its reset test |
 | `model/` | real-number model, its parameter fit and block decks, its step and linearity testbenches |
 | `flow/` | the trim SAR's OpenROAD flow configuration, constraints and report reader |
-| `sizing/` | gm/Id sweep deck, device intent table and `gmid.py` |
+| `sizing/` | gm/Id sweep deck, device intent table, `gmid.py`, and the first-stage conductance deck that `make x1` runs |
 | `signoff/` | configuration, locked limits and the pending list |
 | `tests/` | pytest suite, its own cases in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, sizing table, design review, design notes, linearity records, figures at the corner crossings, and the generators of the curves, the area and the results tables |
