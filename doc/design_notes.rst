@@ -207,8 +207,12 @@ release_low at 574.4 mV with ff transistors, wcs passives, 1.32 V and 95 C, and 
 At the first crossing the outputs rise to VDD 1 us after the release, return 0.6 us later, and undershoot
 to 574 mV at the 2 us reading before they settle at 599 mV half a microsecond later. The first stage's
 higher impedance lets X1 swing further while VBN and CMG come up, and the CM loop then takes longer to
-pull the outputs back. The earlier first stage read 598.0 to 602.8 mV at the same crossings. No fix went
-in, and the cases stand in ``signoff/pending``.
+pull the outputs back. The earlier first stage read 598.0 to 602.8 mV at the same crossings. A VBP
+bypass of 8 pF instead of 4 pF, tried in a scratch copy, read 607.4 mV for release_low and 582.6 mV for
+the start-up at 1.08 V at the first crossing (``signoff sim`` with ``crossings/herd_passives.toml``,
+OTA core extracted). It moves where the recovery's undershoot falls against the 2 us reading rather
+than shortening the recovery, so it was not kept. No fix went in, and the cases stand in
+``signoff/pending``.
 
 **The differential margin at the fast corner sat just under 60 degrees after extraction.** With the
 drawn composite loads, pm_dm read 59.9 degrees at fast and 59.6 degrees at fast with 1.08 V, and the
