@@ -37,10 +37,45 @@ XMVBNU VBN VBN vbnl VSS sg13_lv_nmos w=256u l=1.04u ng=16 as=48.96p ad=43.52p ps
 * gm/Id 8 to 12 to hold X1 at 0.34 V to 0.45 V over the corners. At the fast corner with 1.08 V
 * and full output swing X1 falls to 0.33 V, the upper device sits about 35 mV inside its
 * saturation voltage, and A0 drops by about 1 dB.
-XMLOADP lp VBN VSS VSS sg13_lv_nmos w=62u l=8u ng=31 as=10.88p ad=10.88p ps=74.88u pd=74.88u $ 31 fingers, 38.8 uA, 2 um by 8 um each
-XMLOADN ln VBN VSS VSS sg13_lv_nmos w=62u l=8u ng=31 as=10.88p ad=10.88p ps=74.88u pd=74.88u $ 31 fingers, 38.8 uA, 2 um by 8 um each
-XMCASP X1P VBN lp VSS sg13_lv_nmos w=496u l=1.04u ng=31 as=87.04p ad=87.04p ps=522.9u pd=522.9u $ 62 times the W/L of the lower device, 1.04 um for its own gds
-XMCASN X1N VBN ln VSS sg13_lv_nmos w=496u l=1.04u ng=31 as=87.04p ad=87.04p ps=522.9u pd=522.9u $ 62 times the W/L of the lower device, 1.04 um for its own gds
+XMLOADP lp VBN VSS VSS sg13_lv_nmos w=50u l=8u ng=25 as=8.77p ad=8.77p ps=60.39u pd=60.39u $ 25 fingers, 31.5 uA, 2 um by 8 um each
+XMLOADN ln VBN VSS VSS sg13_lv_nmos w=50u l=8u ng=25 as=8.77p ad=8.77p ps=60.39u pd=60.39u $ 25 fingers, 31.5 uA, 2 um by 8 um each
+XMCASP X1P VBN lp VSS sg13_lv_nmos w=400u l=1.04u ng=25 as=70.19p ad=70.19p ps=421.7u pd=421.7u $ 62 times the W/L of the lower device, 1.04 um for its own gds
+XMCASN X1N VBN ln VSS sg13_lv_nmos w=400u l=1.04u ng=25 as=70.19p ad=70.19p ps=421.7u pd=421.7u $ 62 times the W/L of the lower device, 1.04 um for its own gds
+
+* local common-mode loop at X1
+* Each X1 node sits on 2 MOhm of rhigh to X1CM, so X1CM carries the common mode of X1 and
+* no differential signal. A fifth of a driver finger senses it against a copy of the stage-2
+* load current, and the difference steals from the diode of six load fingers whose gate drives
+* six more fingers on each side. The loop lowers the common-mode resistance at X1 about tenfold,
+* which holds the inner loop through the tail and Rf far below one at every summing-node common
+* mode, and leaves the CMFB shares the DC balance and the fast path.
+XRX1P1 X1P x1p1 VSS rhigh w=0.5u l=92u $ eight 0.25 MOhm segments, 2 MOhm, 0.5 uS on X1
+XRX1P2 x1p1 x1p2 VSS rhigh w=0.5u l=92u
+XRX1P3 x1p2 x1p3 VSS rhigh w=0.5u l=92u
+XRX1P4 x1p3 x1p4 VSS rhigh w=0.5u l=92u
+XRX1P5 x1p4 x1p5 VSS rhigh w=0.5u l=92u
+XRX1P6 x1p5 x1p6 VSS rhigh w=0.5u l=92u
+XRX1P7 x1p6 x1p7 VSS rhigh w=0.5u l=92u
+XRX1P8 x1p7 X1CM VSS rhigh w=0.5u l=92u
+XRX1N1 X1N x1n1 VSS rhigh w=0.5u l=92u $ eight 0.25 MOhm segments, 2 MOhm, 0.5 uS on X1
+XRX1N2 x1n1 x1n2 VSS rhigh w=0.5u l=92u
+XRX1N3 x1n2 x1n3 VSS rhigh w=0.5u l=92u
+XRX1N4 x1n3 x1n4 VSS rhigh w=0.5u l=92u
+XRX1N5 x1n4 x1n5 VSS rhigh w=0.5u l=92u
+XRX1N6 x1n5 x1n6 VSS rhigh w=0.5u l=92u
+XRX1N7 x1n6 x1n7 VSS rhigh w=0.5u l=92u
+XRX1N8 x1n7 X1CM VSS rhigh w=0.5u l=92u
+XMXSEN CMERR X1CM VSS VSS sg13_lv_nmos w=0.85u l=1.04u ng=1 as=0.289p ad=0.289p ps=2.38u pd=2.38u $ driver length, 3.1 uA at the balance of the drivers and their loads
+XMXREF CMERR VBP VDD VDD sg13_lv_pmos w=4.8u l=1.04u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ stage-2 load length, 5.8 uA, leaves 2.7 uA in the error diode
+XMXERR CMERR CMERR VSS VSS sg13_lv_nmos w=2u l=2.08u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ error diode, never starved in operation
+XMXSTL VBL CMERR VSS VSS sg13_lv_nmos w=1u l=2.08u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the error current, sets the loop gain near ten
+XMXFEED VBL VBP VDD VDD sg13_lv_pmos w=7.7u l=1.04u ng=1 as=2.618p ad=2.618p ps=16.08u pd=16.08u $ 9.6 uA, centres the CMFB shares at 3.5 uA
+XMVBLL vbll VBL VSS VSS sg13_lv_nmos w=12u l=8u ng=6 as=2.106p ad=2.106p ps=14.49u pd=14.49u $ six load fingers
+XMVBLU VBL VBL vbll VSS sg13_lv_nmos w=96u l=1.04u ng=6 as=16.85p ad=16.85p ps=101.2u pd=101.2u $ six upper fingers, same composite as the loads
+XMLOCLP llp VBL VSS VSS sg13_lv_nmos w=12u l=8u ng=6 as=2.106p ad=2.106p ps=14.49u pd=14.49u $ six load fingers, 7.8 uA
+XMLOCLN lln VBL VSS VSS sg13_lv_nmos w=12u l=8u ng=6 as=2.106p ad=2.106p ps=14.49u pd=14.49u $ six load fingers, 7.8 uA
+XMLOCUP X1P VBL llp VSS sg13_lv_nmos w=96u l=1.04u ng=6 as=16.85p ad=16.85p ps=101.2u pd=101.2u $ upper fingers of the local share
+XMLOCUN X1N VBL lln VSS sg13_lv_nmos w=96u l=1.04u ng=6 as=16.85p ad=16.85p ps=101.2u pd=101.2u $ upper fingers of the local share
 
 * CMFB share of the loads
 XMCMP X1P CMG VSS VSS sg13_lv_nmos w=3.5u l=2.08u ng=2 as=1.19p ad=0.595p ps=8.36u pd=4.18u $ two CMO fingers, 3.6 uA at tt, 2.08 um halves its gds on X1
