@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CROSSING_BENCHES = loop cmstep step powerup release_low system
+CROSSING_BENCHES = loop cmstep step powerup release_low overdrive system
 CROSSING_CORES = 3
 
 .PHONY: all deps build sweeps sizing x1 cosim system logic model linearity plots area crossings layout rules layout-png flow test check signoff clean

@@ -8,9 +8,12 @@ VVOCM vocm_src 0 {0.6 + 0}
 RVOCM vocm_src vocm 1k
 IBIAS 0 ibias 10u
 
-* differential source at zero
-VSRCP srcp 0 0.2
-VSRCN srcn 0 0.2
+* differential source at zero, common mode scm
+* The source common mode sets the summing nodes where a gain's network would put them: 0.27 V
+* gives the 0.333 V of gain 2 and 0.155 V the 0.244 V of gain 8.
+.param scm = 0.2
+VSRCP srcp 0 {scm}
+VSRCN srcn 0 {scm}
 RSRCP srcp inp 500
 RSRCN srcn inn 500
 

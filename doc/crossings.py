@@ -34,6 +34,7 @@ BLOCKS = {
     "powerup": "herd_cmfb's power-up detector after a 1 us supply ramp with VOCM present",
     "release_low": "herd_cmfb's power-up detector after outputs held at ground are released",
     "system": "herd_trim_dac, herd_comparator, herd_switches and the trim SAR through a calibration",
+    "overdrive": "herd_ota's first stage and its local CM loop after three times full scale",
 }
 
 # figures without a row that a run must still print
