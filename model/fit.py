@@ -6,6 +6,7 @@ import math
 import sys
 
 import numpy as np
+from scipy.optimize import minimize
 
 # Frequency scale of the loop fit, to keep the normal equations well conditioned
 FIT_SCALE_HZ = 1.0e6
@@ -27,6 +28,12 @@ EDGE_S = 1.0e-9
 
 # Delays tried on either side of the loop fit's, in model steps
 DELAY_SPAN_STEPS = 3
+
+# Simplex search of the ringing fit, in log ratios to the loop fit
+SIMPLEX_STEP = 0.05
+SIMPLEX_ITERATIONS = 300
+SIMPLEX_XTOL = 1e-6
+SIMPLEX_FTOL = 1e-12
 
 
 class FitError(Exception):
@@ -310,47 +317,6 @@ def ringing_cost(model_error, transistor_error, floor=3e-4):
     return float(np.mean(((model_error - transistor_error) / (np.abs(transistor_error) + floor)) ** 2))
 
 
-def nelder_mead(cost, start, scale, iterations=300, tolerance=1e-10):
-    """Minimise cost over a vector by the Nelder-Mead simplex, from start with the given step sizes."""
-    points = [np.array(start, dtype=float)]
-    for index, size in enumerate(scale):
-        point = np.array(start, dtype=float)
-        point[index] += size
-        points.append(point)
-    values = [cost(point) for point in points]
-    for _ in range(iterations):
-        order = np.argsort(values)
-        points = [points[index] for index in order]
-        values = [values[index] for index in order]
-        if values[-1] - values[0] <= tolerance * (abs(values[0]) + tolerance):
-            break
-        centre = np.mean(points[:-1], axis=0)
-
-        # Reflect the worst point, then expand, contract or shrink
-        reflected = centre + (centre - points[-1])
-        reflected_value = cost(reflected)
-        if reflected_value < values[0]:
-            expanded = centre + 2.0 * (centre - points[-1])
-            expanded_value = cost(expanded)
-            if expanded_value < reflected_value:
-                points[-1], values[-1] = expanded, expanded_value
-            else:
-                points[-1], values[-1] = reflected, reflected_value
-        elif reflected_value < values[-2]:
-            points[-1], values[-1] = reflected, reflected_value
-        else:
-            contracted = centre + 0.5 * (points[-1] - centre)
-            contracted_value = cost(contracted)
-            if contracted_value < values[-1]:
-                points[-1], values[-1] = contracted, contracted_value
-            else:
-                for index in range(1, len(points)):
-                    points[index] = points[0] + 0.5 * (points[index] - points[0])
-                    values[index] = cost(points[index])
-    best = int(np.argmin(values))
-    return points[best], values[best]
-
-
 def fit_ringing(params, time, value, step_at, low_window, high_window, before=-0.1, after=0.1):
     """Refit the poles, the zero, the input pole and the delay to the transistors' step.
 
@@ -383,13 +349,17 @@ def fit_ringing(params, time, value, step_at, low_window, high_window, before=-0
         model_error = np.interp(transistor_time, model_time, step_error(model_time, model_value, model_low, model_high))
         return ringing_cost(model_error, transistor_error)
 
+    # Start each search from the loop fit, 5% along each axis
+    simplex = np.vstack([np.zeros(3), SIMPLEX_STEP * np.eye(3)])
     centre = round(params["delay_s"] / MODEL_STEP_S)
     best = None
     for steps in range(max(centre - DELAY_SPAN_STEPS, 0), centre + DELAY_SPAN_STEPS + 1):
         delay = steps * MODEL_STEP_S
-        vector, value_found = nelder_mead(lambda vector: cost(vector, delay), [0.0] * 3, [0.05] * 3)
-        if best is None or value_found < best[0]:
-            best = (value_found, trial(vector, delay))
+        found = minimize(cost, np.zeros(3), args=(delay,), method="Nelder-Mead",
+                         options={"initial_simplex": simplex, "maxiter": SIMPLEX_ITERATIONS,
+                                  "xatol": SIMPLEX_XTOL, "fatol": SIMPLEX_FTOL})
+        if best is None or found.fun < best[0]:
+            best = (found.fun, trial(found.x, delay))
     if not math.isfinite(best[0]):
         raise FitError("no delay of the grid fits the transistors' step")
     return best[1], best[0]

@@ -236,13 +236,6 @@ def test_ringing_cost_weighs_the_tail():
     assert fit.ringing_cost(transistor, transistor) == 0.0
 
 
-def test_nelder_mead_known_answer():
-    print("minimising a shifted quadratic bowl")
-    point, value = fit.nelder_mead(lambda x: (x[0] - 0.3) ** 2 + 4 * (x[1] + 0.2) ** 2, [0.0, 0.0], [0.1, 0.1])
-    assert point == pytest.approx([0.3, -0.2], abs=1e-4)
-    assert value < 1e-8
-
-
 def test_model_step_matches_icarus(tmp_path):
     print("comparing the fit's step of the model with the model's own step in Icarus")
     sys.path.insert(0, str(ROOT / "model"))
