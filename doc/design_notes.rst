@@ -648,6 +648,45 @@ signoff/herd.toml model``, OTA core extracted, composite first-stage loads) read
 On the schematic at slow the loop fit leaves 5.1% rms error, above the fit's own bound, and the model
 bench stops there. The extracted core, which CI and ``make model`` use, fits within the bound.
 
+**The ringing fit carried a simplex search of its own.** It now calls SciPy's Nelder-Mead search
+(``scipy.optimize.minimize``) from the same start with the same 5% first steps and a cap of 300
+iterations. Each search ends when the simplex has shrunk to 1e-6 in the log of each frequency and
+1e-12 in the cost. SciPy's search also contracts outside the simplex, so its steps differ, but the fit
+lands on the same point. The signoff sim of the model bench at tt, OTA core extracted, on commit
+1284346 (the old search) and the signoff sim of the model bench at tt, OTA core extracted, on commit
+6166fdd (SciPy's search) simulated identical loop and transient tables, and their ``herd_params.vh``
+read:
+
+================ ================ ================ ==========
+Parameter        Commit 1284346   Commit 6166fdd   Change
+================ ================ ================ ==========
+A0               1674.10758       1674.10758       0
+P1_HZ            44562.1707       44562.1707       0
+P2_HZ            10974974.9       10974978.8       +0.36 ppm
+Z_HZ             18626263.8       18626267.3       +0.19 ppm
+DELAY_NS         1.6              1.6              0
+INPUT_POLE_HZ    15658741.8       15658742.5       +0.04 ppm
+RF_OHM           34852.3448       34852.3448       0
+RIN_OHM          8181.51013       8181.51013       0
+SLEW_V_PER_US    42.5467333       42.5467333       0
+SWING_V          1.1              1.1              0
+COMPRESSION      0.181022851      0.181022851      0
+LSB_V            0.000315921956   0.000315921956   0
+BIT0_LSB         1.00123602       1.00123602       0
+BIT1_LSB         2.00197384       2.00197384       0
+BIT2_LSB         4.00266284       4.00266284       0
+BIT3_LSB         8.00470107       8.00470107       0
+BIT4_LSB         16.0059312       16.0059312       0
+BIT5_LSB         32.0010871       32.0010871       0
+VOCM_V           0.600443682      0.600443682      0
+IDD_A            0.000560168781   0.000560168781   0
+================ ================ ================ ==========
+
+Only the three frequencies that the search refits moved, by less than 0.4 ppm, where the fit's own
+known-answer tests allow 2% on the second pole and 3% on the zero and the input pole. The ringing cost
+reads 0.010362 in both runs. The model settles in 98.83 ns against the transistors' 101.8 ns in both,
+so model_settle reads -2.91% before and after (model against the extracted OTA core).
+
 The defaults of ``herd_model.sv`` stay at the loop fit at tt, since the logic bench runs on them and
 its listed miss (the full-scale source near a code boundary) passes with the step refit's dynamics at
 tt, which the logic bench counts as a failure until the list changes.
