@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_BENCHES = loop cmstep step powerup release_low system
 CROSSING_CORES = 3
 
-.PHONY: all deps build sweeps sizing x1 cosim system logic model linearity plots area crossings layout rules layout-png flow test check signoff clean
+.PHONY: all deps build sweeps sizing x1 cosim system logic model model-defaults linearity plots area crossings layout rules layout-png flow test check signoff clean
 
 all: deps build system
 
@@ -79,6 +79,13 @@ MODEL_RUN = build/signoff/herd.sim.model/spec/model/tt
 linearity: model
 	$(PYTHON) model/linearity.py --params $(MODEL_RUN)/herd_params.vh --out doc/linearity.rst \
 	  --run "the run of make linearity on commit $$(git rev-parse --short HEAD)"
+
+# committed model parameters for the logic bench, from the model bench's fit at tt
+model-defaults: model
+	grep -q "herd_ota, extracted by Magic" $(MODEL_RUN)/cells.spice || \
+	  { echo "model-defaults: herd_ota is not extracted in $(MODEL_RUN)" >&2; exit 1; }
+	$(PYTHON) model/defaults.py --params $(MODEL_RUN)/herd_params.vh --out model/herd_params_tt.vh \
+	  --run "the signoff sim of the model bench at tt, OTA core extracted, on commit $$(git describe --always --dirty)"
 
 # datasheet curves from the benches at tt
 # A missed row (a0 is on the pending list) ends signoff sim with an error, so only a missing
