@@ -543,10 +543,21 @@ simulations. Its analog ports are ``real`` (``vinp``, ``vinn``, an input-referre
 (``trim``, ``short_inputs``, ``fb_open``, ``half``, ``strobe`` and ``comp``). It contains the open-loop gain, two
 poles, a zero and an excess delay of the loop, the slew limit, a first-stage loss that grows with the
 swing, the feedback network with its switches, the trim DAC with its bit weights and centring cells,
-the output common mode and the supply current. Its defaults are the fit at tt. The model bench fits
-every parameter at each corner from block simulations (loop gain, a closed-loop transient with the
-DAC codes and a step), writes them as ``herd_params.vh`` in its run folder, and compares the model's
-0.1% settling with the transistors' on the same 0.8 Vpp step (row model_settle, within 15%).
+the output common mode and the supply current. The model bench fits every parameter at each corner
+from block simulations (loop gain, a closed-loop transient with the DAC codes and a step), writes them
+as ``herd_params.vh`` in its run folder, and compares the model's 0.1% settling with the transistors'
+on the same 0.8 Vpp step (row model_settle, within 15%).
+
+The fitted parameters have no defaults, so an instance that omits them fails to elaborate. For the
+fit at tt, include ``model/herd_params_tt.vh`` in the parameter list and add ``model`` to the include
+path (``iverilog -I model``), as the logic bench does::
+
+    herd_model #(
+    `include "herd_params_tt.vh"
+    ) driver ( ... );
+
+That file is written by ``make model-defaults`` from the model bench's run at tt, and its first lines
+name the run. For another corner, include the ``herd_params.vh`` of that corner's run instead.
 
 The model settles within 15% of the transistors at every corner, but at fast its second overshoot
 (0.104% of the step against 0.086% for the transistors, read from the model bench's waveforms at fast

@@ -56,7 +56,8 @@ module herd_trim_sar_tb;
   // The comparator's own offset is set to zero so that every decision falls exactly at a
   // half-LSB boundary of the offset, from which the expected code follows.
   herd_model #(
-      .COMPARATOR_OFFSET_V(0.0)
+      .COMPARATOR_OFFSET_V(0.0),
+`include "herd_params_tt.vh"
   ) model (
       .vinp        (vinp),
       .vinn        (vinn),

@@ -12,8 +12,8 @@ cd "$work"
 
 # Compile both benches
 echo "run.sh: compiling in $work" >&2
-iverilog -g2012 -o search.vvp "$root/logic/herd_trim_sar_tb.sv" "$root/logic/herd_trim_sar.sv" \
-  "$root/model/herd_model.sv"
+iverilog -g2012 -I "$root/model" -o search.vvp "$root/logic/herd_trim_sar_tb.sv" \
+  "$root/logic/herd_trim_sar.sv" "$root/model/herd_model.sv"
 iverilog -g2012 -o reset.vvp "$root/logic/herd_trim_sar_reset_tb.sv" "$root/logic/herd_trim_sar.sv"
 
 # Run one bench and pass on its figure

@@ -2,39 +2,38 @@
 
 `timescale 1ns/1ps
 
-// The defaults are the model bench's loop fit at tt, rounded, before the step refit of the
-// dynamics, and the logic bench runs on them. The model bench and the linearity records override
-// them with the full fit at their own corner.
+// The fitted parameters have no defaults, so that no instance runs on a stale fit. Give them from
+// a model bench run's herd_params.vh, or include herd_params_tt.vh for the committed fit at tt.
 module herd_model #(
     // time step of the state update
     parameter real TIME_STEP_NS = 0.1,
 
     // feedback network
-    parameter real RF_OHM = 35.08e3,
-    parameter real RIN_OHM = 8.18e3,
+    parameter real RF_OHM,
+    parameter real RIN_OHM,
     parameter real RSOURCE_OHM = 500.0,
     parameter real SHORT_SWITCH_OHM = 10.0,
     parameter real SUM_SWITCH_OHM = 150.0,
-    parameter real INPUT_POLE_HZ = 18.1e6,
+    parameter real INPUT_POLE_HZ,
 
     // open-loop amplifier: A0 (1 + s/wz) exp(-s td) / ((1 + s/wp1) (1 + s/wp2))
-    parameter real A0 = 559.0,
-    parameter real P1_HZ = 154.0e3,
-    parameter real P2_HZ = 11.9e6,
-    parameter real Z_HZ = 21.8e6,
-    parameter real DELAY_NS = 1.9,
-    parameter real SLEW_V_PER_US = 47.9,
-    parameter real SWING_V = 1.1,
-    parameter real COMPRESSION = 0.14,
+    parameter real A0,
+    parameter real P1_HZ,
+    parameter real P2_HZ,
+    parameter real Z_HZ,
+    parameter real DELAY_NS,
+    parameter real SLEW_V_PER_US,
+    parameter real SWING_V,
+    parameter real COMPRESSION,
 
     // offset trim
-    parameter real LSB_V = 0.318e-3,
-    parameter real BIT0_LSB = 1.0,
-    parameter real BIT1_LSB = 2.0,
-    parameter real BIT2_LSB = 4.0,
-    parameter real BIT3_LSB = 8.0,
-    parameter real BIT4_LSB = 16.0,
-    parameter real BIT5_LSB = 32.0,
+    parameter real LSB_V,
+    parameter real BIT0_LSB,
+    parameter real BIT1_LSB,
+    parameter real BIT2_LSB,
+    parameter real BIT3_LSB,
+    parameter real BIT4_LSB,
+    parameter real BIT5_LSB,
     parameter real CENTRE_LSB = 0.5,
     parameter real HALF_LSB = 0.5,
 
@@ -42,8 +41,8 @@ module herd_model #(
     parameter real COMPARATOR_OFFSET_V = 0.0,
 
     // common mode and supply
-    parameter real VOCM_V = 0.598,
-    parameter real IDD_A = 0.46e-3
+    parameter real VOCM_V,
+    parameter real IDD_A
 ) (
     input  real        vinp,
     input  real        vinn,

@@ -23,7 +23,7 @@ HARMONICS = range(2, 6)
 def parameter_text(params, step_ns):
     """Return the override list with the linearity time step in place of the fitted one."""
     lines = [line.strip().rstrip(",") for line in Path(params).read_text().splitlines() if line.strip()]
-    lines = [line for line in lines if not line.startswith(".TIME_STEP_NS")]
+    lines = [line for line in lines if not line.startswith((".TIME_STEP_NS", "//"))]
     if any(not re.fullmatch(r"\.[A-Z0-9_]+\([-+0-9.eE]+\)", line) for line in lines):
         raise ValueError(f"{params} is not a list of parameter overrides")
     return ",\n".join(lines + [f".TIME_STEP_NS({step_ns})"]) + "\n"
@@ -145,7 +145,7 @@ You can rebuild this page with ``make linearity``.
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the model's linearity records")
-    parser.add_argument("--params", default=str(MODEL / "typical" / "herd_params.vh"),
+    parser.add_argument("--params", default=str(MODEL / "herd_params_tt.vh"),
                         help="parameter overrides, as the model bench writes them")
     parser.add_argument("--run", required=True, help="words that name the run that wrote the parameters")
     parser.add_argument("--step-ns", type=float, default=0.5)

@@ -54,6 +54,15 @@ def test_garbled_parameters_fail():
         linearity.parameter_text(ROOT / "tests" / "cases" / "model" / "loop_garbled.dat", 0.5)
 
 
+def test_committed_parameters_read_without_their_heading():
+    print("reading the committed fit at tt, whose first lines are comments")
+    text = linearity.parameter_text(ROOT / "model" / "herd_params_tt.vh", 0.5)
+    lines = text.splitlines()
+    assert lines[0].startswith(".A0(")
+    assert lines[-1] == ".TIME_STEP_NS(0.5)"
+    assert not any(line.startswith("//") for line in lines)
+
+
 def test_failed_run_writes_its_error(tmp_path):
     page = tmp_path / "linearity.rst"
     print("running the records with a missing parameter file")

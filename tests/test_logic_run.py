@@ -12,13 +12,15 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "logic"
 
 
-def project_copy(tmp_path, model):
-    """Copy the logic and one model into a scratch project."""
+def project_copy(tmp_path, model, params=ROOT / "model" / "herd_params_tt.vh"):
+    """Copy the logic, one model and its parameters into a scratch project."""
     project = tmp_path / "project"
     shutil.copytree(ROOT / "logic", project / "logic")
     (project / "model").mkdir(parents=True)
     if model is not None:
         shutil.copy(model, project / "model" / "herd_model.sv")
+    if params is not None:
+        shutil.copy(params, project / "model" / "herd_params_tt.vh")
     return project
 
 
@@ -60,6 +62,14 @@ def test_every_failed_case_is_counted(tmp_path):
 @pytest.mark.parametrize("model", ["garbled_model.sv", "stopping_model.sv", None])
 def test_broken_model_fails_the_run(tmp_path, model):
     result = run(project_copy(tmp_path, None if model is None else CASES / model))
+    print(result.stderr[-600:])
+    assert result.returncode != 0
+    assert "failures" not in result.stdout
+
+
+def test_missing_parameters_fail_the_run(tmp_path):
+    print("running the logic bench without the model's parameters at tt")
+    result = run(project_copy(tmp_path, ROOT / "model" / "herd_model.sv", params=None))
     print(result.stderr[-600:])
     assert result.returncode != 0
     assert "failures" not in result.stdout

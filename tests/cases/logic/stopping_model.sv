@@ -5,6 +5,15 @@ module herd_model #(
     parameter real RF_OHM = 34.0e3,
     parameter real RIN_OHM = 8.0e3,
     parameter real RSOURCE_OHM = 500.0,
+    parameter real INPUT_POLE_HZ = 16.0e6,
+    parameter real A0 = 1500.0,
+    parameter real P1_HZ = 50.0e3,
+    parameter real P2_HZ = 11.0e6,
+    parameter real Z_HZ = 18.0e6,
+    parameter real DELAY_NS = 1.7,
+    parameter real SLEW_V_PER_US = 45.0,
+    parameter real SWING_V = 1.1,
+    parameter real COMPRESSION = 0.2,
     parameter real LSB_V = 0.29e-3,
     parameter real BIT0_LSB = 1.0,
     parameter real BIT1_LSB = 2.0,
@@ -13,7 +22,9 @@ module herd_model #(
     parameter real BIT4_LSB = 16.0,
     parameter real BIT5_LSB = 32.0,
     parameter real CENTRE_LSB = 0.5,
-    parameter real COMPARATOR_OFFSET_V = 0.0
+    parameter real COMPARATOR_OFFSET_V = 0.0,
+    parameter real VOCM_V = 0.6,
+    parameter real IDD_A = 0.55e-3
 ) (
     input  real        vinp,
     input  real        vinn,

@@ -1,1 +1,0 @@
-.TIME_STEP_NS(0.1)

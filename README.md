@@ -94,8 +94,9 @@ ngspice 45, Verilator, Icarus Verilog, OpenROAD, Yosys, KLayout's Python module 
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the OTA core from its netlists into `build/layout/herd_ota.gds` with KLayout's Python module and the kit's PCells (`make rules` then measures LU.b and the wide-metal spacing on it, and `make layout-png` redraws `doc/herd_ota_layout.png`) |
 | `make model` | fits the real-number model from the block simulations at tt and compares its step with the transistors' |
+| `make model-defaults` | runs the model bench at tt and writes its fit into `model/herd_params_tt.vh`, the committed parameters of the logic bench, naming the run in the file's first lines |
 | `make linearity` | runs the model's long linearity records (a slow ramp and a 1 MHz sine sampled as the 10-bit ADC would) and writes `doc/linearity.rst`, misses and failures included |
-| `make logic` | runs the self-checking trim search bench around the model and the reset test in Icarus |
+| `make logic` | runs the self-checking trim search bench around the model, with the committed fit at tt, and the reset test in Icarus |
 | `make flow` | runs the trim SAR through the kit's OpenROAD flow in `/tmp/herd_flow` and redraws `doc/herd_trim_sar_layout.png` |
 | `make plots` | runs the step, loop, THD, system and model benches at tt and draws the datasheet's curves |
 | `make area` | measures the drawn core and estimates the blocks not yet drawn |
@@ -123,7 +124,7 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | `circuits/` | one hand-written SPICE subcircuit a file |
 | `benches/` | ngspice testbenches |
 | `logic/` | trim SAR RTL, its d_cosim build, its self-checking bench around the model and its reset test |
-| `model/` | real-number model, its parameter fit and block decks, its step and linearity testbenches |
+| `model/` | real-number model, its parameter fit and block decks, its step and linearity testbenches, and the committed fit at tt with its generator |
 | `flow/` | the trim SAR's OpenROAD flow configuration, constraints and report reader |
 | `sizing/` | gm/Id sweep deck, device intent table, `gmid.py`, and the first-stage conductance deck that `make x1` runs |
 | `signoff/` | configuration, locked limits and the pending list |
