@@ -593,8 +593,9 @@ bench reads the held code and the gain 2 us later than before.
 
 **A full-scale source still moves a decision near a code boundary.** With the model at its tt fit, a
 0.1 V source held through the search and an offset 0.1 LSB from a boundary, the logic bench holds the
-neighbouring code. The 1 mV that SW_SHORT leaves at the pins reaches the output four times over in the
-closed-loop preset, and the half-cycle open-loop ramp does not always overcome it. The search ends at
+neighbouring code (``signoff sim signoff/herd.toml logic`` on commit 7d6576e, model only). The 1 mV
+that SW_SHORT leaves at the pins reaches the output four times over in the closed-loop preset, and
+the half-cycle open-loop ramp does not always overcome it. The search ends at
 -0.6 LSB (-0.24 mV at the source) instead of +0.4 LSB, inside the 0.6 mV of the offset_fullscale_source
 row, so no fix went in. The case stays in the logic bench as a listed miss.
 
@@ -687,6 +688,24 @@ known-answer tests allow 2% on the second pole and 3% on the zero and the input 
 reads 0.010362 in both runs. The model settles in 98.83 ns against the transistors' 101.8 ns in both,
 so model_settle reads -2.91% before and after (model against the extracted OTA core).
 
-The defaults of ``herd_model.sv`` stay at the loop fit at tt, since the logic bench runs on them and
-its listed miss (the full-scale source near a code boundary) passes with the step refit's dynamics at
-tt, which the logic bench counts as a failure until the list changes.
+**The logic bench ran the model on an old loop fit.** The defaults of ``herd_model.sv`` were the loop
+fit from before the composite loads (A0 559, P1 154 kHz, 0.46 mA), and the logic bench ran on them,
+while the model bench's fit at tt gives A0 1674, P1 44.6 kHz and 0.56 mA. The fitted parameters now
+have no defaults, so an instance without a fit fails to elaborate. ``make model-defaults`` runs the
+model bench at tt and copies its ``herd_params.vh`` into the committed ``model/herd_params_tt.vh``,
+whose first lines name the run, and the logic bench includes that file. Run it again and commit the
+file whenever a circuit change moves the fit. The present file comes from the signoff sim of the model
+bench at tt, OTA core extracted, on commit 488de07, which gives the same fit as commit 6166fdd above.
+
+On that fit the logic bench (``signoff sim signoff/herd.toml logic`` on commit 7d6576e, model only)
+passes every case except its listed miss, which still holds code 12 where 11 leaves the least offset.
+The old defaults (``logic/run.sh`` on commit 488de07) gave the same codes in every case:
+
+=========================================== ================ ================
+Logic bench figure                          Old defaults     Fit at tt
+=========================================== ================ ================
+LSB at the source                           0.3967 mV        0.3946 mV
+Gain read by the bench                      4.0047           4.0023
+Listed miss, residual after code 12         -0.6001 LSB      -0.5986 LSB
+Listed miss, residual expected at code 11   +0.4000 LSB      +0.4009 LSB
+=========================================== ================ ================
