@@ -593,8 +593,9 @@ bench reads the held code and the gain 2 us later than before.
 
 **A full-scale source still moves a decision near a code boundary.** With the model at its tt fit, a
 0.1 V source held through the search and an offset 0.1 LSB from a boundary, the logic bench holds the
-neighbouring code. The 1 mV that SW_SHORT leaves at the pins reaches the output four times over in the
-closed-loop preset, and the half-cycle open-loop ramp does not always overcome it. The search ends at
+neighbouring code (``signoff sim signoff/herd.toml logic`` on commit 7d6576e, model only). The 1 mV
+that SW_SHORT leaves at the pins reaches the output four times over in the closed-loop preset, and
+the half-cycle open-loop ramp does not always overcome it. The search ends at
 -0.6 LSB (-0.24 mV at the source) instead of +0.4 LSB, inside the 0.6 mV of the offset_fullscale_source
 row, so no fix went in. The case stays in the logic bench as a listed miss.
 
@@ -648,6 +649,63 @@ signoff/herd.toml model``, OTA core extracted, composite first-stage loads) read
 On the schematic at slow the loop fit leaves 5.1% rms error, above the fit's own bound, and the model
 bench stops there. The extracted core, which CI and ``make model`` use, fits within the bound.
 
-The defaults of ``herd_model.sv`` stay at the loop fit at tt, since the logic bench runs on them and
-its listed miss (the full-scale source near a code boundary) passes with the step refit's dynamics at
-tt, which the logic bench counts as a failure until the list changes.
+**The ringing fit carried a simplex search of its own.** It now calls SciPy's Nelder-Mead search
+(``scipy.optimize.minimize``) from the same start with the same 5% first steps and a cap of 300
+iterations. Each search ends when the simplex has shrunk to 1e-6 in the log of each frequency and
+1e-12 in the cost. SciPy's search also contracts outside the simplex, so its steps differ, but the fit
+lands on the same point. The signoff sim of the model bench at tt, OTA core extracted, on commit
+1284346 (the old search) and the signoff sim of the model bench at tt, OTA core extracted, on commit
+6166fdd (SciPy's search) simulated identical loop and transient tables, and their ``herd_params.vh``
+read:
+
+================ ================ ================ ==========
+Parameter        Commit 1284346   Commit 6166fdd   Change
+================ ================ ================ ==========
+A0               1674.10758       1674.10758       0
+P1_HZ            44562.1707       44562.1707       0
+P2_HZ            10974974.9       10974978.8       +0.36 ppm
+Z_HZ             18626263.8       18626267.3       +0.19 ppm
+DELAY_NS         1.6              1.6              0
+INPUT_POLE_HZ    15658741.8       15658742.5       +0.04 ppm
+RF_OHM           34852.3448       34852.3448       0
+RIN_OHM          8181.51013       8181.51013       0
+SLEW_V_PER_US    42.5467333       42.5467333       0
+SWING_V          1.1              1.1              0
+COMPRESSION      0.181022851      0.181022851      0
+LSB_V            0.000315921956   0.000315921956   0
+BIT0_LSB         1.00123602       1.00123602       0
+BIT1_LSB         2.00197384       2.00197384       0
+BIT2_LSB         4.00266284       4.00266284       0
+BIT3_LSB         8.00470107       8.00470107       0
+BIT4_LSB         16.0059312       16.0059312       0
+BIT5_LSB         32.0010871       32.0010871       0
+VOCM_V           0.600443682      0.600443682      0
+IDD_A            0.000560168781   0.000560168781   0
+================ ================ ================ ==========
+
+Only the three frequencies that the search refits moved, by less than 0.4 ppm, where the fit's own
+known-answer tests allow 2% on the second pole and 3% on the zero and the input pole. The ringing cost
+reads 0.010362 in both runs. The model settles in 98.83 ns against the transistors' 101.8 ns in both,
+so model_settle reads -2.91% before and after (model against the extracted OTA core).
+
+**The logic bench ran the model on an old loop fit.** The defaults of ``herd_model.sv`` were the loop
+fit from before the composite loads (A0 559, P1 154 kHz, 0.46 mA), and the logic bench ran on them,
+while the model bench's fit at tt gives A0 1674, P1 44.6 kHz and 0.56 mA. The fitted parameters now
+have no defaults, so an instance without a fit fails to elaborate. ``make model-defaults`` runs the
+model bench at tt and copies its ``herd_params.vh`` into the committed ``model/herd_params_tt.vh``,
+whose first lines name the run, and the logic bench includes that file. Run it again and commit the
+file whenever a circuit change moves the fit. The present file comes from the signoff sim of the model
+bench at tt, OTA core extracted, on commit 488de07, which gives the same fit as commit 6166fdd above.
+
+On that fit the logic bench (``signoff sim signoff/herd.toml logic`` on commit 7d6576e, model only)
+passes every case except its listed miss, which still holds code 12 where 11 leaves the least offset.
+The old defaults (``logic/run.sh`` on commit 488de07) gave the same codes in every case:
+
+=========================================== ================ ================
+Logic bench figure                          Old defaults     Fit at tt
+=========================================== ================ ================
+LSB at the source                           0.3967 mV        0.3946 mV
+Gain read by the bench                      4.0047           4.0023
+Listed miss, residual after code 12         -0.6001 LSB      -0.5986 LSB
+Listed miss, residual expected at code 11   +0.4000 LSB      +0.4009 LSB
+=========================================== ================ ================
