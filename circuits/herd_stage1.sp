@@ -46,7 +46,7 @@ XMCASN X1N VBN ln VSS sg13_lv_nmos w=400u l=1.04u ng=25 as=70.19p ad=70.19p ps=4
 * Each X1 node sits on 2 MOhm of rhigh to X1CM, so X1CM carries the common mode of X1 and
 * no differential signal. A fifth of a driver finger senses it against a copy of the stage-2
 * load current, and the difference steals from the diode of six load fingers whose gate drives
-* six more fingers on each side. The loop lowers the common-mode resistance at X1 about tenfold,
+* six more fingers on each side. The loop lowers the common-mode resistance at X1 about eightfold,
 * which holds the inner loop through the tail and Rf far below one at every summing-node common
 * mode, and leaves the CMFB shares the DC balance and the fast path.
 XRX1P1 X1P x1p1 VSS rhigh w=0.5u l=92u $ eight 0.25 MOhm segments, 2 MOhm, 0.5 uS on X1
@@ -68,12 +68,12 @@ XRX1N8 x1n7 X1CM VSS rhigh w=0.5u l=92u
 XMXSEN CMERR X1CM VSS VSS sg13_lv_nmos w=0.85u l=1.04u ng=1 as=0.289p ad=0.289p ps=2.38u pd=2.38u $ driver length, 3.1 uA at the balance of the drivers and their loads
 XMXREF CMERR VBP VDD VDD sg13_lv_pmos w=4.8u l=1.04u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ stage-2 load length, 5.8 uA, leaves 2.7 uA in the error diode
 XMXERR CMERR CMERR VSS VSS sg13_lv_nmos w=2u l=2.08u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ error diode, never starved in operation
-XMXSTL VBL CMERR VSS VSS sg13_lv_nmos w=1u l=2.08u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the error current, sets the loop gain near ten
-XMXFEED VBL VBP VDD VDD sg13_lv_pmos w=7.7u l=1.04u ng=1 as=2.618p ad=2.618p ps=16.08u pd=16.08u $ 9.6 uA, centres the CMFB shares at 3.5 uA
+XMXSTL VBL CMERR VSS VSS sg13_lv_nmos w=1u l=2.08u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the error current, sets the loop gain near eight
+XMXFEED VBL VBP VDD VDD sg13_lv_pmos w=7.5u l=1.04u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u $ 9.4 uA, centres the output common mode at 600 mV
 XMVBLL vbll VBL VSS VSS sg13_lv_nmos w=12u l=8u ng=6 as=2.106p ad=2.106p ps=14.49u pd=14.49u $ six load fingers
 XMVBLU VBL VBL vbll VSS sg13_lv_nmos w=96u l=1.04u ng=6 as=16.85p ad=16.85p ps=101.2u pd=101.2u $ six upper fingers, same composite as the loads
-XMLOCLP llp VBL VSS VSS sg13_lv_nmos w=12u l=8u ng=6 as=2.106p ad=2.106p ps=14.49u pd=14.49u $ six load fingers, 7.8 uA
-XMLOCLN lln VBL VSS VSS sg13_lv_nmos w=12u l=8u ng=6 as=2.106p ad=2.106p ps=14.49u pd=14.49u $ six load fingers, 7.8 uA
+XMLOCLP llp VBL VSS VSS sg13_lv_nmos w=12u l=8u ng=6 as=2.106p ad=2.106p ps=14.49u pd=14.49u $ six load fingers, 7.4 uA
+XMLOCLN lln VBL VSS VSS sg13_lv_nmos w=12u l=8u ng=6 as=2.106p ad=2.106p ps=14.49u pd=14.49u $ six load fingers, 7.4 uA
 XMLOCUP X1P VBL llp VSS sg13_lv_nmos w=96u l=1.04u ng=6 as=16.85p ad=16.85p ps=101.2u pd=101.2u $ upper fingers of the local share
 XMLOCUN X1N VBL lln VSS sg13_lv_nmos w=96u l=1.04u ng=6 as=16.85p ad=16.85p ps=101.2u pd=101.2u $ upper fingers of the local share
 
