@@ -1,6 +1,6 @@
 * HERD common-mode feedback
 
-.subckt herd_cmfb VDD VSS OUTP OUTN VOCM VBN CMO
+.subckt herd_cmfb VDD VSS OUTP OUTN VOCM VBN CMO VBC
 
 * output sense divider, ratio 1/2
 * The divider is a lag network. Its 1/2 resistive ratio gives the loop its DC gain, and the

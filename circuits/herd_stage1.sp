@@ -1,6 +1,6 @@
 * HERD first stage
 
-.subckt herd_stage1 VDD VSS INP INN X1P X1N VBP CMG VBN
+.subckt herd_stage1 VDD VSS INP INN X1P X1N VBP CMG VBN VBC
 
 * tail source
 XMTAIL TAIL VBP VDD VDD sg13_lv_pmos w=128u l=2.08u ng=32 as=23.12p ad=21.76p ps=147.6u pd=138.9u $ 32 units of 4 um, 80 uA, 2.08 um halves the inner CM loop
@@ -45,10 +45,12 @@ XMCASN X1N VBN ln VSS sg13_lv_nmos w=400u l=1.04u ng=25 as=70.19p ad=70.19p ps=4
 * local common-mode loop at X1
 * Each X1 node sits on 2 MOhm of rhigh to X1CM, so X1CM carries the common mode of X1 and
 * no differential signal. A fifth of a driver finger senses it against a copy of the stage-2
-* load current, and the difference steals from the diode of six load fingers whose gate drives
-* six more fingers on each side. The loop lowers the common-mode resistance at X1 about eightfold,
-* which holds the inner loop through the tail and Rf far below one at every summing-node common
-* mode, and leaves the CMFB shares the DC balance and the fast path.
+* load current, and half the difference steals from the diode of six load fingers whose gate
+* drives six more fingers on each side. The loop lowers the common-mode resistance at X1 about
+* eightfold, which divides the inner loop through the tail and Rf by as much. The diode is fed
+* from VBC, the replica's copy in the CMFB, so that the six fingers follow the tail as the other
+* loads do. Fed from VBP they fell out of the replica's cancellation and raised the inner loop
+* sixfold before the local loop divided it.
 XRX1P1 X1P x1p1 VSS rhigh w=0.5u l=92u $ eight 0.25 MOhm segments, 2 MOhm, 0.5 uS on X1
 XRX1P2 x1p1 x1p2 VSS rhigh w=0.5u l=92u
 XRX1P3 x1p2 x1p3 VSS rhigh w=0.5u l=92u
@@ -69,7 +71,7 @@ XMXSEN CMERR X1CM VSS VSS sg13_lv_nmos w=0.85u l=1.04u ng=1 as=0.289p ad=0.289p 
 XMXREF CMERR VBP VDD VDD sg13_lv_pmos w=4.8u l=1.04u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ stage-2 load length, 5.8 uA, leaves 2.7 uA in the error diode
 XMXERR CMERR CMERR VSS VSS sg13_lv_nmos w=2u l=2.08u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ error diode, never starved in operation
 XMXSTL VBL CMERR VSS VSS sg13_lv_nmos w=1u l=2.08u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the error current, sets the loop gain near eight
-XMXFEED VBL VBP VDD VDD sg13_lv_pmos w=7.5u l=1.04u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u $ 9.4 uA, centres the output common mode at 600 mV
+XMXFEED VBL VBC VDD VDD sg13_lv_pmos w=7.4u l=2.08u ng=1 as=2.516p ad=2.516p ps=15.48u pd=15.48u $ 8.9 uA from the replica's VBC, centres the output common mode at 600 mV
 XMVBLL vbll VBL VSS VSS sg13_lv_nmos w=12u l=8u ng=6 as=2.106p ad=2.106p ps=14.49u pd=14.49u $ six load fingers
 XMVBLU VBL VBL vbll VSS sg13_lv_nmos w=96u l=1.04u ng=6 as=16.85p ad=16.85p ps=101.2u pd=101.2u $ six upper fingers, same composite as the loads
 XMLOCLP llp VBL VSS VSS sg13_lv_nmos w=12u l=8u ng=6 as=2.106p ad=2.106p ps=14.49u pd=14.49u $ six load fingers, 7.4 uA
