@@ -49,17 +49,15 @@ XCREFN VOCM REF cap_cmim w=11u l=11u $ 180 fF
 XCREFA REF VSS cap_cmim w=40.8u l=40.8u $ 2.5 pF, same response as the sense side for VOCM steps
 XCREFB REF VSS cap_cmim w=40.8u l=40.8u $ 2.5 pF
 
-* release detector
+* start-up clamps
 * Outputs held near VDD at power-up leave the sense divider charged far above REF, and the
-* loop would hold the outputs at ground until it discharges. SENSE far above REF starves the CMO
-* diode, so LOW rises only when the CMO current falls below a tenth of its share, and XMDIS then
-* drains SENSE. Diode clamps from SENSE into the outputs did this before, but they also conducted
-* into the low output of an overdrive and wound the CMFB up. LOW sits near 15 mV in operation, and
-* the device on REF matches XMDIS's leakage at 95 C.
-XMDLO LOW CMO VSS VSS sg13_lv_nmos w=1.75u l=2.08u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u $ one CMO finger, 1.7 uA
-XMDLS LOW VBC VDD VDD sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 0.2 uA, the threshold
-XMDIS SENSE LOW VSS VSS sg13_lv_nmos w=0.5u l=2.08u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow for low leakage into SENSE
-XMDISR REF VSS VSS VSS sg13_lv_nmos w=0.5u l=2.08u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ leakage match
+* loop would hold the outputs at ground until it discharges. The clamps drain SENSE into the
+* low outputs instead. They are off in operation (SENSE stays 0.1 V below the lowest output),
+* and the matched pair on REF cancels their leakage at 95 C.
+XMSUP SENSE SENSE OUTP VSS sg13_lv_nmos w=2u l=1.04u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ conducts above 0.4 V
+XMSUN SENSE SENSE OUTN VSS sg13_lv_nmos w=2u l=1.04u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ conducts above 0.4 V
+XMSUA REF REF VOCM VSS sg13_lv_nmos w=2u l=1.04u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ leakage match
+XMSUB REF REF VOCM VSS sg13_lv_nmos w=2u l=1.04u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ leakage match
 
 * power-up detector
 * At a fast power-up REF sits at VOCM/2 at once, while SENSE charges through the divider, so the

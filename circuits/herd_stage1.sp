@@ -50,7 +50,8 @@ XMCASN X1N VBN ln VSS sg13_lv_nmos w=400u l=1.04u ng=25 as=70.19p ad=70.19p ps=4
 * eightfold, which divides the inner loop through the tail and Rf by as much. The diode is fed
 * from VBC, the replica's copy in the CMFB, so that the six fingers follow the tail as the other
 * loads do. Fed from VBP they fell out of the replica's cancellation and raised the inner loop
-* sixfold before the local loop divided it.
+* sixfold before the local loop divided it. The strings are bypassed by 0.2 pF to X1CM, because
+* the rhigh lines alone left X1CM 0.3 V behind X1 after start-up and the loop then overshot.
 XRX1P1 X1P x1p1 VSS rhigh w=0.5u l=92u $ eight 0.25 MOhm segments, 2 MOhm, 0.5 uS on X1
 XRX1P2 x1p1 x1p2 VSS rhigh w=0.5u l=92u
 XRX1P3 x1p2 x1p3 VSS rhigh w=0.5u l=92u
@@ -67,11 +68,13 @@ XRX1N5 x1n4 x1n5 VSS rhigh w=0.5u l=92u
 XRX1N6 x1n5 x1n6 VSS rhigh w=0.5u l=92u
 XRX1N7 x1n6 x1n7 VSS rhigh w=0.5u l=92u
 XRX1N8 x1n7 X1CM VSS rhigh w=0.5u l=92u
+XCX1P X1P X1CM cap_cmim w=11.5u l=11.5u $ 0.2 pF, X1CM follows the X1 common mode within the rhigh's lag
+XCX1N X1N X1CM cap_cmim w=11.5u l=11.5u $ 0.2 pF, X1CM follows the X1 common mode within the rhigh's lag
 XMXSEN CMERR X1CM VSS VSS sg13_lv_nmos w=0.85u l=1.04u ng=1 as=0.289p ad=0.289p ps=2.38u pd=2.38u $ driver length, 3.1 uA at the balance of the drivers and their loads
 XMXREF CMERR VBP VDD VDD sg13_lv_pmos w=4.8u l=1.04u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ stage-2 load length, 5.8 uA, leaves 2.7 uA in the error diode
 XMXERR CMERR CMERR VSS VSS sg13_lv_nmos w=2u l=2.08u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ error diode, never starved in operation
 XMXSTL VBL CMERR VSS VSS sg13_lv_nmos w=1u l=2.08u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the error current, sets the loop gain near eight
-XMXFEED VBL VBC VDD VDD sg13_lv_pmos w=7.4u l=2.08u ng=1 as=2.516p ad=2.516p ps=15.48u pd=15.48u $ 8.9 uA from the replica's VBC, centres the output common mode at 600 mV
+XMXFEED VBL VBC VDD VDD sg13_lv_pmos w=7.1u l=2.08u ng=1 as=2.414p ad=2.414p ps=14.88u pd=14.88u $ 8.6 uA from the replica's VBC, puts the output common mode at 598 mV for the hot start-up
 XMVBLL vbll VBL VSS VSS sg13_lv_nmos w=12u l=8u ng=6 as=2.106p ad=2.106p ps=14.49u pd=14.49u $ six load fingers
 XMVBLU VBL VBL vbll VSS sg13_lv_nmos w=96u l=1.04u ng=6 as=16.85p ad=16.85p ps=101.2u pd=101.2u $ six upper fingers, same composite as the loads
 XMLOCLP llp VBL VSS VSS sg13_lv_nmos w=12u l=8u ng=6 as=2.106p ad=2.106p ps=14.49u pd=14.49u $ six load fingers, 7.4 uA
