@@ -325,6 +325,7 @@ class Row:
 
 PAIRS = [("XSTAGE1.XMINP", "XSTAGE1.XMINN"), ("XSTAGE1.XMRINP", "XSTAGE1.XMRINN"),
          ("XSTAGE1.XMLOADP", "XSTAGE1.XMLOADN"), ("XSTAGE1.XMCASP", "XSTAGE1.XMCASN"),
+         ("XSTAGE1.XMLOCLP", "XSTAGE1.XMLOCLN"), ("XSTAGE1.XMLOCUP", "XSTAGE1.XMLOCUN"),
          ("XSTAGE1.XMCMP", "XSTAGE1.XMCMN"), ("XSTAGE2.XMDRVP", "XSTAGE2.XMDRVN"),
          ("XSTAGE2.XMLOADP", "XSTAGE2.XMLOADN"), ("XCMFB.XMSEN", "XCMFB.XMREF"), ("XCMFB.XMSUP", "XCMFB.XMSUN"),
          ("XCMFB.XMSUA", "XCMFB.XMSUB")]
@@ -396,30 +397,50 @@ def build(devices):
     sheet = Sheet(devices)
     rows = {}
 
-    # stage-1 loads: seven rows of lower devices under one row of upper devices, the bias composites outside
+    # stage-1 loads: seven rows of lower devices under one row of upper devices, the bias composites outside,
+    # one finger of the local share at the inner end of the first six rows
     y = 0.0
     bias = ["XSTAGE1.XMVBNL"] * 4 + ["XCMFB.XMCBNL"] * 2
-    lower = [[("~XSTAGE1.XMLOADP", 1), (name, 2), ("XSTAGE1.XMLOADP", 4)] for name in bias] + [[("XSTAGE1.XMLOADP", 7)]]
-    tracks = {"XSTAGE1.lp": 1.0, "XSTAGE1.ln": 1.0, "XSTAGE1.vbnl": 1.0, "XCMFB.vbcl": 1.0}
+    lower = [[("~XSTAGE1.XMLOADP", 1), (name, 2), ("XSTAGE1.XMLOADP", 3), ("^XSTAGE1.XMLOCLP", 1)] for name in bias]
+    lower.append([("XSTAGE1.XMLOADP", 7)])
+    tracks = {"XSTAGE1.lp": 1.0, "XSTAGE1.ln": 1.0, "XSTAGE1.llp": 1.0, "XSTAGE1.lln": 1.0, "XSTAGE1.vbnl": 1.0,
+              "XCMFB.vbcl": 1.0, "XSTAGE1.vbll": 1.0}
     for k, half in enumerate(lower):
-        rows["lower%d" % k] = Row(sheet, "nmos", y, "VSS", [(0.0, mirror(half))], tracks=tracks, gates={"VBN": 0},
-                                  rail=(-64.5, 64.5))
+        rows["lower%d" % k] = Row(sheet, "nmos", y, "VSS", [(0.0, mirror(half))], tracks=tracks,
+                                  gates={"VBN": 0, "XSTAGE1.VBL": 0}, rail=(-64.5, 64.5))
         y = rows["lower%d" % k].top + 0.95
 
-    # The upper device is drawn mirrored left of the axis, so that lp and ln meet at the axis and
-    # the X1 drains stay apart.
-    rows["upper"] = Row(sheet, "nmos", y, "VSS", [(0.0, mirror([("XSTAGE1.XMVBNU", 8), ("XCMFB.XMCBNU", 4),
-                                                                  ("^XSTAGE1.XMCASP", 31)]))],
-                        tracks=dict(tracks, **{"X1P": 14.0, "X1N": 14.0, "VBN": 14.0, "XCMFB.VBC": 14.0}),
-                        gates={"VBN": 0}, rail=(-64.5, 64.5))
+    # upper devices: VBL, VBN and VBC composites outside, the main and local shares toward the axis
+    rows["upper"] = Row(sheet, "nmos", y, "VSS", [(0.0, mirror([("XSTAGE1.XMVBLU", 3), ("XSTAGE1.XMVBNU", 8),
+                                                                  ("XCMFB.XMCBNU", 4), ("^XSTAGE1.XMCASP", 25),
+                                                                  ("XSTAGE1.XMLOCUP", 6)]))],
+                        tracks=dict(tracks, **{"X1P": 14.0, "X1N": 14.0, "VBN": 14.0, "XCMFB.VBC": 14.0,
+                                               "XSTAGE1.VBL": 14.0}),
+                        gates={"VBN": 0, "XSTAGE1.VBL": 0}, rail=(-69.2, 69.2))
     y = rows["upper"].top + 0.95
 
-    # Keep one NMOS row free above the loads for a further mirrored group on X1P and X1N; the
-    # X1 and VBN risers already cross it.
-    y += 6.1
+    # local loop: lower devices of the VBL diode outside, sense, error and steal devices on the axis
+    rows["local"] = Row(sheet, "nmos", y, "VSS", [
+        (-56.5, [("^XSTAGE1.XMVBLL", 3)]),
+        (0.0, [("XSTAGE1.XMXERR", 1), ("XSTAGE1.XMXSEN", 1), ("XSTAGE1.XMXSTL", 1)]),
+        (56.5, [("XSTAGE1.XMVBLL", 3)])],
+        tracks={"XSTAGE1.vbll": 1.0, "XSTAGE1.CMERR": 0.3, "XSTAGE1.VBL": 0.3},
+        gates={"XSTAGE1.VBL": 0, "XSTAGE1.X1CM": 0, "XSTAGE1.CMERR": 0}, rail=(-69.2, 69.2))
+
+    # X1 strings in quarter segments, X1P and X1N at the outer ends, X1CM where they meet on the axis
+    y = rows["local"].top + 3.0
+    ends = {}
+    for side, name in ((-1, "XSTAGE1.XRX1P"), (1, "XSTAGE1.XRX1N")):
+        points = []
+        for j in range(32):
+            centre = side * (50.53 - 1.6 * j)
+            points.append(resistor(sheet, name + str(j // 4 + 1), centre - 0.25, y, parts=4))
+        for j in range(31):
+            link(sheet, points[j][1 - j % 2], points[j + 1][1 - j % 2])
+        ends[name] = (points[0][0], points[-1][0])
+    y = ends["XSTAGE1.XRX1P"][0][1] + 26.0
 
     # input pair in common centroid with dummies and well ties, replica and CMFB pairs in their own wells
-    y += 2.0
     half = [("XSTAGE1.XMIN" + side, 2) for side in "PNNP"]
     pair = [("tie", 0), ("~XSTAGE1.XMINP", 1)] + half + [("tie", 0)] + mirror(half)[4:] + [("~XSTAGE1.XMINN", 1), ("tie", 0)]
     rows["pair"] = Row(sheet, "pmos", y, "XSTAGE1.TAIL", [(0.0, pair)],
@@ -447,8 +468,12 @@ def build(devices):
         tracks={"XSTAGE1.TAIL": 1.0, "XSTAGE1.RTAIL": 1.0, "XCMFB.CTAIL": 1.0, "XCMFB.VBC": 1.0, "XCMFB.SAT": 1.0},
         gates={"VBP": 0, "XCMFB.VBC": 0}, rail=(-63.0, 63.0))
     rows["tail"] = Row(sheet, "pmos", rows["sources"].top + 1.2, "VDD", [(0.0, mirror([("XSTAGE1.XMTAIL", 8)]))],
-                       tracks={"XSTAGE1.TAIL": 1.0}, gates={"VBP": 0}, rail=(-63.0, 63.0))
-    sheet.box("NWell", rows["sources"].left - 0.31, rows["sources"].y0 - 0.24, rows["sources"].right + 0.31, rows["tail"].top + 0.31)
+                       tracks={"XSTAGE1.TAIL": 1.0}, gates={"VBP": 0}, rail=(-50.0, 63.0))
+
+    # feed and reference of the local loop beside the sources, in the same well
+    rows["feed"] = Row(sheet, "pmos", rows["sources"].y0, "VDD", [(-55.0, [("XSTAGE1.XMXFEED", 1), ("XSTAGE1.XMXREF", 1)])],
+                       tracks={"XSTAGE1.VBL": 1.0, "XSTAGE1.CMERR": 1.0}, gates={"VBP": 0}, rail=(-63.0, -53.38))
+    sheet.box("NWell", rows["feed"].left - 0.31, rows["sources"].y0 - 0.24, rows["sources"].right + 0.31, rows["tail"].top + 0.31)
 
     # CMFB diodes, mirror, power-up detector and start-up clamps
     rows["cmfb"] = Row(sheet, "nmos", rows["tail"].top + 2.7, "VSS", [
@@ -476,7 +501,6 @@ def build(devices):
 
     # sense and reference dividers, each device in two segments, the P and A arms left of the axis
     top = rows["loads3"].top + 2.2
-    ends = {}
     arms = [("XRSENP", "XRSENN"), ("XRSENA", "XRSENB"), ("XRREFP", "XRREFN"), ("XRREFA", "XRREFB")]
     for side in (-1, 1):
         for k, names in enumerate(arms):
@@ -571,6 +595,56 @@ def route(sheet, rows, heads, ends, caps, top):
         riser("XCMFB.VBC", side * 48.2, "upper", "sources")
         diode = sources.at("XCMFB.VBC", 0 if side < 0 else 1)
         riser("XCMFB.VBC", diode[0], "sources")
+
+    # local shares: llp and lln up to the upper devices, VBL through every gate of the shares
+    local, upper = rows["local"], rows["upper"]
+    for side, internal in ((-1, "XSTAGE1.llp"), (1, "XSTAGE1.lln")):
+        riser(internal, side * 8.83, "lower0", "upper")
+    riser("XSTAGE1.VBL", 0.0, "lower0", "upper")
+
+    # VBL diode halves joined across the axis in Metal4, the feed drain dropped onto its gate line
+    for side in (-1, 1):
+        riser("XSTAGE1.vbll", side * 68.0, "upper", "local")
+        gate = local.at("XSTAGE1.VBL", 1 if side < 0 else 2)
+        m2("XSTAGE1.VBL", gate[2], side * 66.8, gate[0] if side < 0 else gate[1])
+        riser("XSTAGE1.VBL", side * 66.8, "upper", float(gate[2]))
+    m4("XSTAGE1.vbll", upper.top + 0.5, -68.0, 68.0)
+    m4("XSTAGE1.VBL", upper.top + 1.8, -66.8, 66.8)
+    feed = rows["feed"].at("XSTAGE1.VBL")
+    riser("XSTAGE1.VBL", feed[0], "feed", "local")
+
+    # error diode, steal device and sense gate on the axis
+    error = local.at("XSTAGE1.CMERR", 0)
+    diode, steal = local.at("XSTAGE1.CMERR", 2), local.at("XSTAGE1.CMERR", 1)
+    m2("XSTAGE1.CMERR", error[2], diode[0], steal[0])
+    m3("XSTAGE1.CMERR", diode[0], error[2], upper.top + 5.8)
+    m3("XSTAGE1.CMERR", steal[0], error[2], steal[2])
+    drain = local.at("XSTAGE1.VBL", 0)
+    riser("XSTAGE1.VBL", drain[0], "upper", float(drain[2]))
+
+    # reference drain down the left edge to the error diode
+    reference = rows["feed"].at("XSTAGE1.CMERR")
+    m3("XSTAGE1.CMERR", reference[0], reference[2], upper.top + 5.8)
+    m4("XSTAGE1.CMERR", upper.top + 5.8, reference[0], diode[0])
+
+    # X1 strings: outer ends to the X1 drain tracks, the inner ends joined on the axis to the sense gate
+    for side, net, name in ((-1, "X1P", "XSTAGE1.XRX1P"), (1, "X1N", "XSTAGE1.XRX1N")):
+        outer = ends[name][0]
+        drain = upper.at(net)
+        head(net, outer)
+        m2(net, outer[1], outer[0], drain[0] if side < 0 else drain[1])
+        m3(net, drain[0] if side < 0 else drain[1], drain[2], outer[1])
+    inner = ends["XSTAGE1.XRX1P"][1], ends["XSTAGE1.XRX1N"][1]
+    link(sheet, *inner)
+    sense = local.at("XSTAGE1.X1CM")
+    head("XSTAGE1.X1CM", (sense[0], inner[0][1]))
+    m3("XSTAGE1.X1CM", sense[0], sense[2], inner[0][1])
+
+    # feed and reference gates along the sources' VBP line
+    feedgate, refgate, line = rows["feed"].at("VBP", 1), rows["feed"].at("VBP", 0), sources.at("VBP")
+    m2("VBP", line[2], refgate[0], line[0])
+    m3("VBP", refgate[0], line[2], feedgate[2])
+    m2("VBP", feedgate[2], feedgate[0], refgate[0])
 
     # first-stage outputs from the loads through the pair to the drivers, shares and nulling resistors
     for side, net, name in ((-1, "X1P", "ZP"), (1, "X1N", "ZN")):
