@@ -417,22 +417,33 @@ from the four circuit files, and the script stops when a device is not drawn exa
 that it names is missing from the netlist, when a riser misses its track, and when a port is not
 labelled.
 
-The stage-1 loads take the bottom of the core. Seven NMOS rows hold the 8 um lower devices, with the
-lower halves of the VBN diode (rows 0 to 3) and of the CMFB tail mirror (rows 4 and 5) at the outer end
-of each half row, behind a dummy finger, so that the mirror devices have the loads' neighbours. One row
-above them holds the 16 um upper devices of the loads and of the two bias composites in the same
-order. XMLOADP and XMCASP lie left of the axis and XMLOADN and XMCASN right of it, so each internal node
-(lp, ln) has one Metal3 riser from the lower rows to the upper row's source track. The upper devices
-left of the axis are drawn mirrored, which puts the lp and ln sources at the axis and keeps the X1
-drains 3.7 um apart there. The inner nodes of the bias composites (vbnl, vbcl) are jogged out to their
-own risers and joined across the axis in Metal4. The main tail is split over two PMOS rows in one well,
-the lower row also holding the replica tail, the CMFB tail and its VBC diode in mirrored halves.
+The stage-1 loads take the bottom of the core. Seven NMOS rows hold the 8 um lower devices. Rows 0 to 5
+hold, from the outer end of each half row, a dummy finger, the lower halves of the VBN diode (rows 0 to
+3) or of the CMFB tail mirror (rows 4 and 5), three load fingers and one finger of the local share at
+the axis, so that the mirror devices have the loads' neighbours. Row 6 holds seven load fingers a side.
+One row above them holds the 16 um upper devices, from the outside in the VBL diode, the VBN diode, the
+CMFB tail mirror, the main loads and the local share. XMLOADP, XMCASP, XMLOCLP and XMLOCUP lie left of
+the axis and their partners right of it, so each internal node (lp, ln, llp, lln) has one Metal3 riser
+from the lower rows to the upper row's source track, and one VBL riser on the axis joins the gates of
+the local share in all eight rows. The local share's upper fingers end each half row with a source,
+which keeps the X1 drains 3.7 um apart at the axis. The inner nodes of the bias composites (vbnl, vbcl,
+vbll) are jogged out to their own risers and joined across the axis in Metal4. The main tail is split
+over two PMOS rows in one well, the lower row also holding the replica tail, the CMFB tail and its VBC
+diode in mirrored halves.
 
-The device footprints (the PCell boxes that ``make area`` sums) fill 54% of the core's 137.6 um by 242.1
-um bounding box, with the four 2.5 pF capacitors drawn over the CMFB dividers. The row above the
-stage-1 loads is kept free for a further mirrored group on X1P and X1N. A trial with a cross-coupled
-pair of 4 um NMOS devices there took seven lines of the script (the pair, the row and five wires to the
-X1 risers) and passed DRC and LVS.
+The row above the stage-1 loads holds the rest of the local common-mode loop. The lower halves of the
+VBL diode stand at its ends, below the diode's upper fingers, and the error diode, the sense device and
+the steal device (XMXERR, XMXSEN, XMXSTL) stand on the axis. Above that row the two rhigh strings stand
+in quarter segments, 32 a side at a 1.6 um pitch, mirrored about the axis. Each string begins at its
+outer end with a Metal3 drop from its X1 drain track, and the two strings meet on the axis, where a
+3.5 um Metal3 drop takes X1CM to the gate of XMXSEN. The VBP devices of the loop (XMXFEED, XMXREF) stand
+at the left end of the lower source row in its well, and their drains run down the left edge to the VBL
+gate line and to the error diode.
+
+The device footprints (the PCell boxes that ``make area`` sums) fill 53% of the core's 139.1 um by 266.1
+um bounding box (37020 um2), with the four 2.5 pF capacitors drawn over the CMFB dividers. The strings
+and the local row added 24 um to the height, and the three VBL fingers at each end of the upper row
+added 1.5 um to the width.
 
 **LVS refused the schematic's wire loads.** herd_ota held the estimated wire loads XWIREP and XWIREN
 (cparasitic), ideal capacitors that no layout can contain. They were removed from ``circuits/herd_ota.sp``,
@@ -519,10 +530,10 @@ load unit. Each row of stage-2 loads now has a VDD track between its drain track
 and the VBP risers stand 17 um from the output risers. With 80 load units on each side the extracted
 coupling from each output to VBP is 8.9 fF.
 
-The extracted core costs at most 0.6 degrees of pm_dm and 1.3 degrees of pm_cm against the schematic
-(``signoff sim signoff/herd.toml loop --corner tt -j 3`` and ``--corner fast``, with and without
-``--schematic``; the fast run includes the 1.08 V crossing; these runs had the earlier 0.32 pF Rf lead
-capacitors):
+Before the local common-mode loop was drawn, the extracted core cost at most 0.6 degrees of pm_dm and
+1.3 degrees of pm_cm against the schematic (``signoff sim signoff/herd.toml loop --corner tt -j 3`` and
+``--corner fast``, with and without ``--schematic``; the fast run includes the 1.08 V crossing; these
+runs had the earlier 0.32 pF Rf lead capacitors):
 
 ============== ============ ============ ============ ============ ========== ==========
 corner         pm_dm sch.   pm_dm ext.   pm_cm sch.   pm_cm ext.   A0 sch.    A0 ext.
@@ -531,6 +542,39 @@ tt             68.2         67.8         61.3         60.3         64.5 dB    64
 fast           60.5         59.9         51.4         50.1         62.3 dB    62.3 dB
 fast, 1.08 V   60.2         59.6         50.0         49.0         61.7 dB    61.7 dB
 ============== ============ ============ ============ ============ ========== ==========
+
+**The feed devices' well left a notch in the buried layer.** XMXFEED and XMXREF first stood beside the
+tail row, where the 7.7 um finger of XMXFEED rose 3.7 um above the tail row's well. The deck grows
+nBuLay from the NWell shrunk by 1.5 um, and the L-shaped well left a notch narrower than 1.5 um
+(NBL.b). The two devices now stand beside the lower source row, under the one rectangular well box
+that ends at the tail row's top.
+
+**The reference's gate line met the tail row's rail.** Beside the lower source row, the VBP gate line of
+the 4.8 um XMXREF came 0.16 um below the tail row's Metal2 VDD rail, and the script's spacing check
+stopped. The tail row's rail now starts at x = -50 um, clear of the two devices, and reaches the VDD
+riser on the right only.
+
+**The CMERR drop met the VBC diode's drop.** With the two devices centred at x = -50 um, the CMERR riser
+from the drain of XMXREF ran 0.1 um from the Metal3 drop of the VBC diode in the source row. The pair
+moved out to x = -55 um.
+
+With the local loop drawn, the extracted core costs at most 0.6 degrees of pm_dm and 1.7 degrees of
+pm_cm against the schematic (``signoff sim signoff/herd.toml loop --corner tt -j 2`` and ``--corner
+fast -j 2``, with and without ``--schematic``; each run includes the 1.08 V crossing):
+
+============== ============ ============ ============ ============ ========== ==========
+corner         pm_dm sch.   pm_dm ext.   pm_cm sch.   pm_cm ext.   A0 sch.    A0 ext.
+============== ============ ============ ============ ============ ========== ==========
+tt             71.5         71.0         62.1         60.7         63.9 dB    63.9 dB
+tt, 1.08 V     71.0         70.5         61.1         59.8         63.6 dB    63.6 dB
+fast           63.5         62.9         52.3         50.6         61.5 dB    61.5 dB
+fast, 1.08 V   63.1         62.5         51.0         49.5         60.9 dB    60.9 dB
+============== ============ ============ ============ ============ ========== ==========
+
+In the netlist that ``signoff run signoff/herd_ota.toml`` extracts, each X1 node carries 69 fF of wiring,
+of which 3.7 fF lies to VBL and 0.6 fF to the other X1 node, against 65 fF before the local loop. VBL
+carries 157 fF of wiring, 116 fF of it to VSS, and CMERR 11 fF. The same run settles the step in 117 ns
+at the fast corner (spec row settle, at most 250 ns).
 
 **The core's own step bench found no bias block.** signoff drops a deck's own copies of the listed cells,
 and ``herd_ota.toml`` lists herd_ota alone, so ``benches/ota_step.sp`` includes the bias, trim DAC,
