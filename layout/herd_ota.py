@@ -414,7 +414,7 @@ def build(devices):
     rows["upper"] = Row(sheet, "nmos", y, "VSS", [(0.0, mirror([("XSTAGE1.XMVBLU", 3), ("XSTAGE1.XMVBNU", 8),
                                                                   ("XCMFB.XMCBNU", 4), ("^XSTAGE1.XMCASP", 25),
                                                                   ("XSTAGE1.XMLOCUP", 6)]))],
-                        tracks=dict(tracks, **{"X1P": 14.0, "X1N": 14.0, "VBN": 14.0, "XCMFB.VBC": 14.0,
+                        tracks=dict(tracks, **{"X1P": 14.0, "X1N": 14.0, "VBN": 14.0, "VBC": 14.0,
                                                "XSTAGE1.VBL": 14.0}),
                         gates={"VBN": 0, "XSTAGE1.VBL": 0}, rail=(-69.2, 69.2))
     y = rows["upper"].top + 0.95
@@ -439,6 +439,11 @@ def build(devices):
             link(sheet, points[j][1 - j % 2], points[j + 1][1 - j % 2])
         ends[name] = (points[0][0], points[-1][0])
     y = ends["XSTAGE1.XRX1P"][0][1] + 26.0
+
+    # X1 bypass capacitors over the inner ends of the strings, their X1CM plates at the axis
+    size, bottom = sheet.device("XSTAGE1.XCX1P")["w"], rows["local"].top + 4.5
+    caps = {"XSTAGE1.XCX1P": capacitor(sheet, "XSTAGE1.XCX1P", -1.2 - size, bottom),
+            "XSTAGE1.XCX1N": capacitor(sheet, "XSTAGE1.XCX1N", 1.2, bottom)}
 
     # input pair in common centroid with dummies and well ties, replica and CMFB pairs in their own wells
     half = [("XSTAGE1.XMIN" + side, 2) for side in "PNNP"]
@@ -465,14 +470,14 @@ def build(devices):
     rows["sources"] = Row(sheet, "pmos", y, "VDD", [
         (0.0, mirror([("XCMFB.XMCBP", 2), ("XCMFB.XMTAIL", 6), ("XSTAGE1.XMRTAIL", 4), ("XSTAGE1.XMTAIL", 8)])),
         (55.0, [("XCMFB.XMDSRC", 1)])],
-        tracks={"XSTAGE1.TAIL": 1.0, "XSTAGE1.RTAIL": 1.0, "XCMFB.CTAIL": 1.0, "XCMFB.VBC": 1.0, "XCMFB.SAT": 1.0},
-        gates={"VBP": 0, "XCMFB.VBC": 0}, rail=(-63.0, 63.0))
+        tracks={"XSTAGE1.TAIL": 1.0, "XSTAGE1.RTAIL": 1.0, "XCMFB.CTAIL": 1.0, "VBC": 1.0, "XCMFB.SAT": 1.0},
+        gates={"VBP": 0, "VBC": 0}, rail=(-63.0, 63.0))
     rows["tail"] = Row(sheet, "pmos", rows["sources"].top + 1.2, "VDD", [(0.0, mirror([("XSTAGE1.XMTAIL", 8)]))],
                        tracks={"XSTAGE1.TAIL": 1.0}, gates={"VBP": 0}, rail=(-50.0, 63.0))
 
-    # feed and reference of the local loop beside the sources, in the same well
-    rows["feed"] = Row(sheet, "pmos", rows["sources"].y0, "VDD", [(-55.0, [("XSTAGE1.XMXFEED", 1), ("XSTAGE1.XMXREF", 1)])],
-                       tracks={"XSTAGE1.VBL": 1.0, "XSTAGE1.CMERR": 1.0}, gates={"VBP": 0}, rail=(-63.0, -53.38))
+    # reference and feed of the local loop beside the sources in their well, the feed next to the VBC diode
+    rows["feed"] = Row(sheet, "pmos", rows["sources"].y0, "VDD", [(-55.5, [("XSTAGE1.XMXREF", 1), ("XSTAGE1.XMXFEED", 1)])],
+                       tracks={"XSTAGE1.VBL": 1.0, "XSTAGE1.CMERR": 1.0}, gates={"VBP": 0, "VBC": 0}, rail=(-63.0, -53.38))
     sheet.box("NWell", rows["feed"].left - 0.31, rows["sources"].y0 - 0.24, rows["sources"].right + 0.31, rows["tail"].top + 0.31)
 
     # CMFB diodes, mirror, power-up detector and start-up clamps
@@ -519,10 +524,9 @@ def build(devices):
         link(sheet, ends["XCMFB." + first][1], ends["XCMFB." + second][end])
 
     # MIM capacitors over the dividers and in the side columns, each pair mirrored about the axis
-    caps = {}
     for left, right, inner, y, side in (("XCMFB.XCSENA", "XCMFB.XCSENB", 1.2, 4.5, -1),
                                         ("XCMFB.XCREFA", "XCMFB.XCREFB", 1.2, 47.3, 1),
-                                        ("XSTAGE2.XCCP", "XSTAGE2.XCCN", 44.4, 4.5, 1),
+                                        ("XSTAGE2.XCCP", "XSTAGE2.XCCN", 44.0, 3.1, 1),
                                         ("XCMFB.XCSENP", "XCMFB.XCSENN", 55.0, 33.2, 1),
                                         ("XCMFB.XCREFP", "XCMFB.XCREFN", 55.0, 49.2, 1)):
         caps[left] = capacitor(sheet, left, -inner - sheet.device(left)["w"], top + y, side)
@@ -592,9 +596,9 @@ def route(sheet, rows, heads, ends, caps, top):
 
     # VBC from the CMFB tail mirror to its diode, the CMFB tail and the power-up source
     for side in (-1, 1):
-        riser("XCMFB.VBC", side * 48.2, "upper", "sources")
-        diode = sources.at("XCMFB.VBC", 0 if side < 0 else 1)
-        riser("XCMFB.VBC", diode[0], "sources")
+        riser("VBC", side * 48.2, "upper", "sources")
+        diode = sources.at("VBC", 0 if side < 0 else 1)
+        riser("VBC", diode[0], "sources")
 
     # local shares: llp and lln up to the upper devices, VBL through every gate of the shares
     local, upper = rows["local"], rows["upper"]
@@ -638,13 +642,21 @@ def route(sheet, rows, heads, ends, caps, top):
     link(sheet, *inner)
     sense = local.at("XSTAGE1.X1CM")
     head("XSTAGE1.X1CM", (sense[0], inner[0][1]))
-    m3("XSTAGE1.X1CM", sense[0], sense[2], inner[0][1])
 
-    # feed and reference gates along the sources' VBP line
-    feedgate, refgate, line = rows["feed"].at("VBP", 1), rows["feed"].at("VBP", 0), sources.at("VBP")
+    # bypass capacitors: top plates to the X1 risers, X1CM plates joined on the axis to the sense gate
+    left, right = caps["XSTAGE1.XCX1P"], caps["XSTAGE1.XCX1N"]
+    m3("XSTAGE1.X1CM", sense[0], sense[2], left[1][1])
+    m4("XSTAGE1.X1CM", left[1][1], left[1][0], right[1][0])
+    for net, plates in (("X1P", left), ("X1N", right)):
+        m4(net, plates[0][1], plates[0][0], drivers.at(net, 0)[0])
+
+    # reference gate to the sources' VBP line, feed gate to the VBC diode's gate line
+    refgate, line = rows["feed"].at("VBP"), sources.at("VBP")
     m2("VBP", line[2], refgate[0], line[0])
-    m3("VBP", refgate[0], line[2], feedgate[2])
-    m2("VBP", feedgate[2], feedgate[0], refgate[0])
+    m3("VBP", refgate[0], line[2], refgate[2])
+    feedgate, diode = rows["feed"].at("VBC"), sources.at("VBC", 2)
+    m2("VBC", feedgate[2], feedgate[0], diode[0])
+    m3("VBC", diode[0], diode[2], feedgate[2])
 
     # first-stage outputs from the loads through the pair to the drivers, shares and nulling resistors
     for side, net, name in ((-1, "X1P", "ZP"), (1, "X1N", "ZN")):
