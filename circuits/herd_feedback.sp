@@ -34,7 +34,7 @@ XRFP14 rfp13 rfp14 VSS rppd w=5.4u l=41.35u $ 2 kOhm unit, 223 um2 for 0.1% mism
 XRFP15 rfp14 rfp15 VSS rppd w=5.4u l=41.35u $ 2 kOhm unit, 223 um2 for 0.1% mismatch
 XRFP16 rfp15 rfp16 VSS rppd w=5.4u l=41.35u $ 2 kOhm unit, 223 um2 for 0.1% mismatch
 XRFP17 rfp16 rfp17 VSS rppd w=5.4u l=41.35u $ 2 kOhm unit, 223 um2 for 0.1% mismatch
-XRFTP rfp17 FBP VSS rppd w=5.4u l=2.2u $ trim segment, centres the gain between the slow and fast corners
+XRFTP rfp17 FBP VSS rppd w=5.4u l=2.44u $ trim segment, centres the gain between the slow and fast corners
 XCLEADP OUTN FBP cap_cmim w=15.5u l=15.5u $ 0.36 pF lead, cancels the Rf line and input-pair lag
 
 * feedback resistor, N side
@@ -55,7 +55,7 @@ XRFN14 rfn13 rfn14 VSS rppd w=5.4u l=41.35u $ 2 kOhm unit, 223 um2 for 0.1% mism
 XRFN15 rfn14 rfn15 VSS rppd w=5.4u l=41.35u $ 2 kOhm unit, 223 um2 for 0.1% mismatch
 XRFN16 rfn15 rfn16 VSS rppd w=5.4u l=41.35u $ 2 kOhm unit, 223 um2 for 0.1% mismatch
 XRFN17 rfn16 rfn17 VSS rppd w=5.4u l=41.35u $ 2 kOhm unit, 223 um2 for 0.1% mismatch
-XRFTN rfn17 FBN VSS rppd w=5.4u l=2.2u $ trim segment, centres the gain between the slow and fast corners
+XRFTN rfn17 FBN VSS rppd w=5.4u l=2.44u $ trim segment, centres the gain between the slow and fast corners
 XCLEADN OUTP FBN cap_cmim w=15.5u l=15.5u $ 0.36 pF lead, cancels the Rf line and input-pair lag
 
 * input and feedback switches
