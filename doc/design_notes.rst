@@ -436,14 +436,17 @@ VBL diode stand at its ends, below the diode's upper fingers, and the error diod
 the steal device (XMXERR, XMXSEN, XMXSTL) stand on the axis. Above that row the two rhigh strings stand
 in quarter segments, 32 a side at a 1.6 um pitch, mirrored about the axis. Each string begins at its
 outer end with a Metal3 drop from its X1 drain track, and the two strings meet on the axis, where a
-3.5 um Metal3 drop takes X1CM to the gate of XMXSEN. The VBP devices of the loop (XMXFEED, XMXREF) stand
-at the left end of the lower source row in its well, and their drains run down the left edge to the VBL
-gate line and to the error diode.
+Metal3 drop takes X1CM to the gate of XMXSEN. The bypass capacitors XCX1P and XCX1N stand over the
+inner ends of the strings, mirrored about the axis. Their X1CM plates are joined across the axis on that
+drop, and their top plates reach the X1 risers by 0.4 um of Metal4. The feed and reference devices of
+the loop (XMXFEED, XMXREF) stand at the left end of the lower source row in its well, the feed next to
+the VBC diode, whose gate line it joins, and their drains run down the left edge to the VBL gate line
+and to the error diode.
 
-The device footprints (the PCell boxes that ``make area`` sums) fill 53% of the core's 139.1 um by 266.1
-um bounding box (37020 um2), with the four 2.5 pF capacitors drawn over the CMFB dividers. The strings
-and the local row added 24 um to the height, and the three VBL fingers at each end of the upper row
-added 1.5 um to the width.
+The device footprints (the PCell boxes that ``make area`` sums) fill 54% of the core's 139.6 um by 266.1
+um bounding box (37153 um2), with the four 2.5 pF capacitors drawn over the CMFB dividers. The strings
+and the local row added 24 um to the height, the three VBL fingers at each end of the upper row added
+1.5 um to the width, and the 25.2 um Miller capacitors 0.5 um more.
 
 **LVS refused the schematic's wire loads.** herd_ota held the estimated wire loads XWIREP and XWIREN
 (cparasitic), ideal capacitors that no layout can contain. They were removed from ``circuits/herd_ota.sp``,
@@ -575,6 +578,21 @@ In the netlist that ``signoff run signoff/herd_ota.toml`` extracts, each X1 node
 of which 3.7 fF lies to VBL and 0.6 fF to the other X1 node, against 65 fF before the local loop. VBL
 carries 157 fF of wiring, 116 fF of it to VSS, and CMERR 11 fF. The same run settles the step in 117 ns
 at the fast corner (spec row settle, at most 250 ns).
+
+With the 0.2 pF X1 bypass capacitors, XMXFEED on VBC and the 0.95 pF Miller capacitors drawn, the
+extracted core costs at most 0.5 degrees of pm_dm and 1.3 degrees of pm_cm against the schematic
+(``signoff sim signoff/herd.toml loop --corner tt -j 2`` and ``--corner fast -j 2``, with and without
+``--schematic``; each run includes the 1.08 V crossing, and ``--corner tt,fast --at vdd=1.08 -j 2`` gave
+the same 1.08 V figures):
+
+============== ============ ============ ============ ============ ========== ==========
+corner         pm_dm sch.   pm_dm ext.   pm_cm sch.   pm_cm ext.   A0 sch.    A0 ext.
+============== ============ ============ ============ ============ ========== ==========
+tt             72.1         71.7         64.2         63.1         63.6 dB    63.7 dB
+tt, 1.08 V     71.7         71.3         63.3         62.2         63.3 dB    63.3 dB
+fast           64.5         64.0         53.6         52.3         61.3 dB    61.3 dB
+fast, 1.08 V   64.2         63.7         52.4         51.2         60.7 dB    60.7 dB
+============== ============ ============ ============ ============ ========== ==========
 
 **The core's own step bench found no bias block.** signoff drops a deck's own copies of the listed cells,
 and ``herd_ota.toml`` lists herd_ota alone, so ``benches/ota_step.sp`` includes the bias, trim DAC,
