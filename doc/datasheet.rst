@@ -26,9 +26,16 @@ Block diagram
 The amplifier is a two-stage Miller OTA. The first stage is a source-degenerated PMOS pair with NMOS
 loads, each a composite of an 8 um device under a wide 1.04 um device on one gate, which gives the
 stage 37 to 39 dB (``make x1``, schematic). The second stage is an NMOS common-source driver with PMOS
-loads and 0.85 pF Miller capacitors. The loaded open-loop gain is 61.7 dB or more at every corner and at
-the fast corner with 1.08 V (loop bench, extracted OTA, CI run of 8a1bdd0). A common-mode loop senses the outputs with an rhigh divider, compares them with VOCM and
-drives part of each first-stage load. The gain is set by rppd resistors: Rin is 8 kOhm, Rf is 34 kOhm
+loads and 0.95 pF Miller capacitors. The loaded open-loop gain is @@A0MIN@@ dB or more at every corner and at
+the fast corner with 1.08 V (loop bench, extracted OTA, CI run of @@CI@@).
+
+Two loops hold the common mode. The CMFB senses the outputs with an rhigh divider, compares them with
+VOCM and drives two fingers of each first-stage load, which sets the output common mode. A local loop
+in the first stage holds the common mode of its outputs X1: rhigh strings average X1P and X1N, a small
+copy of the second-stage driver compares that average with a copy of the second-stage load current, and
+the difference steers six fingers of each load. It lowers the common-mode resistance at X1 about
+eightfold, so the positive loop through the tail and Rf stays small at the summing-node common mode of
+every gain, and the CMFB keeps the accuracy and the speed of the output common mode. The gain is set by rppd resistors: Rin is 8 kOhm, Rf is 34 kOhm
 with a short trim segment, and the 500 Ohm per side of the source counts as part of Rin, so you must
 drive HERD from a 1 kOhm differential source for a gain of 4. A 0.36 pF lead capacitor across each Rf
 cancels the lag of the resistor line.

@@ -228,6 +228,76 @@ which gives 3.9705 to 4.0291 over the 20 seeds at fast and at slow with the OTA 
 the project's 3.97 to 4.03 by under 0.001 at each end. The spread is the fixed 500 Ohm source against
 the rppd corners and the seeds, so no trim can widen both margins.
 
+**The local loop's devices moved the gain seeds out of the window.** The new devices change the
+mismatch draws of every seed, and with the 2.2 um trim the 20 seeds at fast read down to 3.9695 with
+the OTA core extracted (``signoff sim`` of step_short at fast and slow with 20 seeds, commit 0c50507
+before the change). The segment is now 2.44 um, which gives 3.9709 to 4.0292 in the same run.
+
+Common-mode control
+-------------------
+
+The first stage has a local common-mode loop at X1 besides the CMFB. The figures in this section are
+``signoff sim`` runs of the named benches on the schematic (``--schematic``) at the three corners,
+in scratch copies of the circuits of commit 1a5e7a6 with the change that each paragraph describes.
+The circuits that went in are those of commit 2bbeffe.
+
+**The CMFB had no authority over X1.** The CMFB shares carry 3.6 of the 42 uA of each load, and the
+composite loads left 440 kOhm of common-mode resistance at X1, so the inner loop through the tail's
+output conductance and Rf passed one in some seeds with the summing nodes at 0.333 V. A local loop now
+holds the X1 common mode. Two 2 MOhm rhigh strings average X1P and X1N at X1CM, a fifth of a driver
+finger senses X1CM against a copy of the stage-2 load current, and half the difference steals from the
+diode of six load fingers per side. The loop divides the common-mode resistance at X1 by about eight,
+and T_cm at 10 Hz with the source at 0.27 V reads 229 to 286 over 20 seeds at slow, where it read
+-49252 to 34288 before.
+
+**Local fingers of 1.04 um and 2.08 um cost 4 to 5 dB of A0.** The first cut drove a plain driver-length
+device on each side from X1CM. Its output conductance (2.8 uS at 9 uA for 2.08 um) doubled the
+conductance on X1, and a0 read 60.3 dB at tt and 57.8 dB at fast with 1.08 V. The local fingers are
+now composites like the loads.
+
+**Composite fingers driven from X1CM carried any current.** With their gates on X1CM, the fingers'
+current followed the difference between X1 and VBN over the corners, and at slow the CMFB shares ran out
+of range (CMG at 0.04 V and the outputs at 667 mV). The X1CM voltage is now compared as a current, a
+driver-length sense device against a PMOS copy of the stage-2 load density, so the local loop has no
+reference of its own to disagree with the CMFB.
+
+**A strong local loop left the start-up creeping.** At a local loop gain near 40 the tt overdrive
+deviated by only 30 mV (with the start-up clamps removed), but T_cm fell to 22 at fast with 1.08 V,
+the output common mode sat 5 to 15 mV off centre where the local loop's reference disagreed with the
+CMFB, and the start-up from VDD read 448 to 555 mV at slow. The steal mirror is now half the error
+diode, which puts the local loop gain near eight.
+
+**X1CM lagged X1 after start-up.** The rhigh strings carry about 70 fF each to the substrate, and
+after X1 overshot to 1.0 V at the release X1CM trailed it by up to 0.3 V for 0.3 us. The local loop
+then pulled X1 too far, the outputs overshot to 0.99 V, and the start-up read 611 mV at slow and 95 C.
+A first bypass of 50 fF slowed the midpoint further. Bypass capacitors of 0.2 pF from each X1 node to
+X1CM make X1CM follow the X1 common mode, which also gained 2 degrees of pm_cm and cost 1.4 degrees of
+pm_dm.
+
+**The local fingers fell out of the replica's cancellation.** Fed from VBP, the six local fingers did
+not follow the tail when the summing-node common mode moved it, so the raw inner loop grew from about
+0.46 to about 6 at slow and the local loop only brought it back to 0.72 to 0.91 at gain 2's summing-node
+common mode. With a scratch gain-2 network (8.5 Rf units) T_cm at 10 Hz was negative in 17 of 20 seeds
+at slow. The local diode is now fed from VBC, the replica's copy in the CMFB, and the same scratch
+network reads 127 to 265 over 20 seeds at tt, slow and fast.
+
+**The VBC feed cost 2 degrees of pm_cm.** pm_cm at fast with 1.08 V read 47.4 degrees against 49.6
+degrees with the VBP feed. A 1 pF capacitor on VBC and a 10 MOhm filter in front of the feed's gate
+gave it back only in part (47.0 and 47.7 degrees), and larger divider lead capacitors (216 fF) gave 50.2
+degrees but left the release from ground at 580 mV at slow. The Miller capacitors went from 0.85 pF to
+0.95 pF and the X1CM bypass went in, which gives 52.4 degrees on the schematic. Settling at slow grew
+from 114 to 122 ns.
+
+**Injecting the CMFB at the error node cut pm_cm to 34 degrees.** A CMO finger pulling from the error
+node would have given the outer loop its full DC gain through the local loop, but the path through VBL
+lags near the CM crossover. It was not kept.
+
+**The output common mode needed 2 mV of room at slow and 95 C.** Over 20 seeds the start-up reading at
+slow and 95 C reached 613.2 mV with the output common mode centred at 600.5 mV, because the common mode
+is still 4 to 9 mV into its recovery 2 us after the release. The local feed was narrowed from 7.4 um to
+7.1 um, which centres the output common mode at 597 to 598 mV and gives 605.6 to 612.8 mV over the
+seeds.
+
 Overdrive recovery
 ------------------
 
@@ -310,6 +380,28 @@ differential recovery to 127 ns. A clamp that a transistor can make there would 
 39 uA within 0.15 V of the operating point while passing less than about 30 nA at it, so that it adds
 under 1 uS to X1, which a subthreshold device cannot do. The overdrive_cm row stays open in
 ``signoff/pending``.
+
+**The local common-mode loop bounds the X1 common mode but not the CMFB's wind-up.** With the local
+loop at X1 the overdrive deviates by 340 mV at fast, 455 mV at tt and 459 mV at slow (overdrive bench on
+the schematic, commit 2bbeffe), against 384 to 503 mV before. Three further attempts were run in scratch
+copies on the schematic, all with the local loop in place:
+
+- The start-up clamps removed and a local loop gain near 40: the deviation fell to 30 mV at tt, 162 mV
+  at slow and 149 mV at fast, so the clamps' conduction into the low output is most of the tt and fast
+  deviation. Without the clamps the start-up from VDD read 448 to 477 mV at slow.
+- The clamps replaced by a detector that drains SENSE only while the CMO diode is starved: 137 to 157
+  mV at tt and 194 to 220 mV at fast, but 425 to 443 mV at slow. At slow the detector fired at the
+  release, pulled SENSE below REF, and the recovery took 598 ns differential and 1228 ns common mode
+  against 500 ns and 1000 ns. A 50 to 100 fF delay on the detector met both recovery rows but left the
+  start-up from VDD at 576 to 590 mV at slow, so the clamps stayed.
+- A limit on the CMO current at 1.6 times its share, against the CMFB's wind-up at slow (CMG rises from
+  0.39 V to 0.48 V, because the clipped outputs sit at VDD/2 = 0.54 V): 52 mV at slow, but the release
+  from ground read 130 to 580 mV and the start-up from VDD 173 to 547 mV, because the same limit takes
+  away the authority that a real low common mode needs.
+
+The overdrive_cm row stays open. At slow the deviation comes from the CMFB's wind-up while both
+outputs are clipped, and a bound on it has to tell an overload from a start-up, which a static limit
+cannot.
 
 Benches
 -------

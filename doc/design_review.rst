@@ -317,3 +317,149 @@ over 20 seeds, and reported F1 to F11. Figures in the last column come from the 
      - minor
      - ``sizing/x1_op.sp`` and ``sizing/x1.sh`` are committed behind ``make x1``.
      - ``make x1``.
+
+Common-mode control
+-------------------
+
+The first-stage change left the CM loop with little authority over X1, which gave H1 to H5, and the
+plan's directions for the CM control were read by hand as K1 to K5. The local common-mode loop at X1
+that answers them (``doc/design_notes.rst``, Common-mode control) was given, as its first cut of
+commit 1a5e7a6, to a reviewer who had no part in it, with the specification, the plan and the circuits.
+The reviewer ran its schematic with ``signoff sim`` at the corners, crossings and 20 seeds of each
+case, and with scratch benches of its own, and reported M1 to M6. Figures in the last
+column come from the CI run of commit @@CI@@ with the OTA core extracted, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - With the source common mode at 0.27 V, which puts the summing nodes at gain 2's 0.333 V, T_cm
+       at 10 Hz ran from -49252 to 34288 over 20 seeds at slow, negative in 5, while pm_cm read 62
+       degrees in every seed.
+     - serious
+     - A local common-mode loop at X1 (rhigh sense of X1 at X1CM, a sense device against a copy of the
+       stage-2 load current, six load fingers per side steered through VBL) divides the common-mode
+       resistance at X1 by about eight. Its feed comes from the replica's VBC, so that its fingers
+       keep the replica's cancellation of the tail.
+     - ``t_cm_gain2`` at every corner, @@t_cm_gain2@@, ``t_cm_gain2_mismatch``, @@t_cm_gain2_mismatch@@
+       over 20 seeds at slow, and ``t_cm_gain8``, @@t_cm_gain8@@.
+   * - H2
+     - The overdrive bench gave a common-mode deviation of 384 to 503 mV and a differential recovery of
+       246 to 378 ns.
+     - moderate
+     - None that meets the row. The local loop holds the X1 common mode, but the CMFB winds up while
+       both outputs are clipped and the start-up clamps conduct into the low output. Three attempts
+       are in ``doc/design_notes.rst`` (Overdrive recovery).
+     - ``overdrive_cm``, @@overdrive_cm@@, missed and in ``signoff/pending``. ``overdrive_settle``,
+       @@overdrive_settle@@, and ``overdrive_cm_settle``, @@overdrive_cm_settle@@, are met.
+   * - H3
+     - The start-up readings missed at hot crossings, 563.3 to 619.7 mV.
+     - moderate
+     - The local loop's X1CM sense is bypassed by 0.2 pF, so that the loop follows the X1 overshoot
+       after the release, and the output common mode is set at 598 mV, which leaves room for the 4 to
+       9 mV of recovery still under way 2 us after the release at slow and 95 C.
+     - ``startup_hot`` at tt and 95 C, @@startup_hot@@, ``startup_hot_mismatch`` over 20 seeds at slow
+       and 95 C, @@startup_hot_mismatch@@, ``release_low_hot``, @@release_low_hot@@, and the crossings
+       page (``doc/crossings.rst``).
+   * - H4
+     - The logic bench ran the model on its defaults, the loop fit from before the composite loads.
+     - minor
+     - ``model/defaults.py`` (``make model-defaults``) writes ``model/herd_params_tt.vh`` from the model
+       bench's run at tt with the OTA core extracted and names that run in its first lines. The logic
+       bench includes it, and the model has no defaults left.
+     - ``logic_bench`` row, and ``tests/test_model_defaults.py``.
+   * - H5
+     - ``model/fit.py`` carried its own Nelder-Mead simplex.
+     - minor
+     - ``scipy.optimize.minimize`` with the same start, steps and iteration cap.
+     - The fit's tests in ``tests/test_model_fit.py``. The model bench at tt before and after the change
+       (commits 1284346 and 6166fdd, OTA core extracted) gave the same parameters within 0.4 ppm and
+       the same settle_error_pct of -2.91%.
+   * - K1
+     - A passive clamp across X1 costs A0 or bounds nothing.
+     - serious
+     - No element across X1. The X1 sense strings end at X1CM, which carries no differential signal, and
+       put 0.5 uS on each X1 node.
+     - ``a0_low_supply``, @@a0_low_supply@@ at fast with 1.08 V.
+   * - K2
+     - An outer CM loop at the second stage drops T_cm below 10.
+     - serious
+     - The outer loop stays at X1 through the CMFB shares, and the local loop works beside it.
+     - ``t_cm_dc``, @@t_cm_dc@@, and ``t_cm_dc_low_supply``, @@t_cm_dc_low_supply@@.
+   * - K3
+     - An rppd shunt at gain 2 alone leaves the inner loop at 0.64 to 0.81.
+     - moderate
+     - No shunt and no longer tail. The local loop divides the inner loop at every summing-node common
+       mode.
+     - ``t_cm_gain2_mismatch`` (H1). With a scratch gain-2 network of 8.5 Rf units, T_cm at 10 Hz is
+       127 to 265 over 20 seeds at tt, slow and fast (loop bench on the schematic, scratch copy of
+       commit 2bbeffe).
+   * - K4
+     - A string selected at full scale dumps its charge into the summing node.
+     - moderate
+     - Belongs to the programmable gain, which is not built yet.
+     - Open, with the programmable gain in ``signoff/pending``.
+   * - K5
+     - The plan gave the differential resistance at X1 as the common-mode one.
+     - minor
+     - The local loop was sized against the common-mode resistance (370 to 440 kOhm).
+     - T_cm at 10 Hz fell from 1004 to 3050 to @@t_cm_dc@@ at the corners, the factor by which the
+       local loop divides it.
+   * - F3
+     - With a scratch gain-2 network T_cm at 10 Hz was negative in 16 of 20 seeds at slow.
+     - moderate
+     - The local loop of H1.
+     - Closed. The scratch gain-2 network of K3 reads 127 to 265 over 20 seeds at the three corners.
+   * - F4
+     - pm_cm at fast with 1.08 V was 48.9 degrees extracted, projected near 44 degrees with the
+       unselected strings of the other gains.
+     - moderate
+     - Miller capacitors of 0.95 pF and the 0.2 pF X1CM bypass.
+     - ``pm_cm_low_supply``, @@pm_cm_low_supply@@, ``pm_cm_gain2_low_supply``,
+       @@pm_cm_gain2_low_supply@@, and ``pm_cm_gain8_low_supply``, @@pm_cm_gain8_low_supply@@. The strings
+       of the other gains are not built, so G1 stays open.
+   * - M1
+     - With a scratch gain-2 network (17 kOhm Rf) T_cm at 10 Hz was -12897 to 3989 over 20 seeds at slow,
+       negative in 17. A source common mode of 0.27 V reproduces gain 2's summing-node voltage but not its
+       1.67 times stronger CM feedback.
+     - serious
+     - The local diode fed from VBC (M2).
+     - The scratch gain-2 network of K3, 127 to 265.
+   * - M2
+     - The local loop's gain was 6 to 7, and the local fingers, fed from VBP, had left the replica's
+       cancellation, so the raw inner loop was 5.5 to 6.9 at slow with the summing nodes at 0.333 V and
+       0.72 to 0.91 with the local loop closed, against the plan's 0.5.
+     - serious
+     - The local diode is fed from VBC, which the replica sets, so the local fingers follow the tail as
+       the other loads do.
+     - ``t_cm_gain2_mismatch``, @@t_cm_gain2_mismatch@@, where T_cm at 0.27 V now equals T_cm at 0.2 V
+       within a few percent, so the inner loop is small against one.
+   * - M3
+     - The overdrive deviation was 472 mV at tt, 464 mV at slow and 360 mV at fast.
+     - serious
+     - As H2.
+     - ``overdrive_cm`` in ``signoff/pending``.
+   * - M4
+     - At slow with 95 C the start-up reading was 606.6 to 617.2 mV over 20 seeds.
+     - moderate
+     - As H3.
+     - ``startup_hot_mismatch``, @@startup_hot_mismatch@@.
+   * - M5
+     - ``gain_mismatch`` reached 4.0327 at slow over 20 seeds, against 4.03. The added devices change the
+       mismatch draws of every seed.
+     - moderate
+     - @@M5FIX@@
+     - ``gain_mismatch``, @@gain_mismatch@@.
+   * - M6
+     - The 2 MOhm sense strings cost 0.8 dB of A0, which left 60.05 dB at fast with 1.08 V and the
+       summing nodes at gain 8's 0.244 V.
+     - minor
+     - None at gain 4, where ``a0_low_supply`` has 0.7 dB of room. The gain-8 network's lighter load
+       adds about 1 dB, and a0 is to be read with that network when it is built.
+     - ``a0_low_supply``, @@a0_low_supply@@.
