@@ -230,8 +230,9 @@ the rppd corners and the seeds, so no trim can widen both margins.
 
 **The local loop's devices moved the gain seeds out of the window.** The new devices change the
 mismatch draws of every seed, and with the 2.2 um trim the 20 seeds at fast read down to 3.9695 with
-the OTA core extracted (``signoff sim`` of step_short at fast and slow with 20 seeds, commit 0c50507
-before the change). The segment is now 2.44 um, which gives 3.9709 to 4.0292 in the same run.
+the OTA core extracted (``signoff sim`` of step_short at fast and slow with 20 seeds, on the circuits
+of commit e2b8988). The segment is now 2.44 um, which gives 3.9709 to 4.0292 in the same run on the
+circuits of commit f9389f9.
 
 Common-mode control
 -------------------
