@@ -297,7 +297,13 @@ lags near the CM crossover. It was not kept.
 slow and 95 C reached 613.2 mV with the output common mode centred at 600.5 mV, because the common mode
 is still 4 to 9 mV into its recovery 2 us after the release. The local feed was narrowed from 7.4 um to
 7.1 um, which centres the output common mode at 597 to 598 mV and gives 605.6 to 612.8 mV over the
-seeds.
+seeds. With the OTA core extracted the same seeds read 604.8 to 616.9 mV, and the release from ground at
+tt and 95 C reads 585.8 mV, so the two readings pull the centre in opposite directions and the
+startup_hot_mismatch row stays open. Divider lead capacitors of 150 fF instead of 180 fF speed the
+recovery at slow and 95 C (597.5 mV nominal), but they cost 4.2 degrees of pm_cm at fast with 1.08 V
+and move the release from ground at tt and 95 C down to 589.6 mV, so they were not kept. The detector
+of a starved CMO diode (Overdrive recovery) gave 601.3 to 611.6 mV over the seeds at slow and 95 C, but
+it was not kept for its recovery from overdrive at slow.
 
 Overdrive recovery
 ------------------

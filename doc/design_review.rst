@@ -364,9 +364,10 @@ column come from the CI run of commit @@CI@@ with the OTA core extracted, unless
      - The local loop's X1CM sense is bypassed by 0.2 pF, so that the loop follows the X1 overshoot
        after the release, and the output common mode is set at 598 mV, which leaves room for the 4 to
        9 mV of recovery still under way 2 us after the release at slow and 95 C.
-     - ``startup_hot`` at tt and 95 C, @@startup_hot@@, ``startup_hot_mismatch`` over 20 seeds at slow
-       and 95 C, @@startup_hot_mismatch@@, ``release_low_hot``, @@release_low_hot@@, and the crossings
-       page (``doc/crossings.rst``).
+     - ``startup_hot`` at tt and 95 C, @@startup_hot@@, ``release_low_hot``, @@release_low_hot@@, and the
+       crossings page (``doc/crossings.rst``), where every start-up reading is met. ``startup_hot_mismatch``
+       over 20 seeds at slow and 95 C reads @@startup_hot_mismatch@@, missed and in ``signoff/pending``
+       with its three attempts.
    * - H4
      - The logic bench ran the model on its defaults, the loop fit from before the composite loads.
      - minor
@@ -449,7 +450,7 @@ column come from the CI run of commit @@CI@@ with the OTA core extracted, unless
      - At slow with 95 C the start-up reading was 606.6 to 617.2 mV over 20 seeds.
      - moderate
      - As H3.
-     - ``startup_hot_mismatch``, @@startup_hot_mismatch@@.
+     - ``startup_hot_mismatch``, @@startup_hot_mismatch@@, missed and in ``signoff/pending``.
    * - M5
      - ``gain_mismatch`` reached 4.0327 at slow over 20 seeds, against 4.03. The added devices change the
        mismatch draws of every seed.
