@@ -77,13 +77,13 @@ XMXSTL VBL CMERR VSS VSS sg13_lv_nmos w=1u l=2.08u ng=1 as=0.34p ad=0.34p ps=2.6
 XMXFEED VBL VBC VDD VDD sg13_lv_pmos w=7.1u l=2.08u ng=1 as=2.414p ad=2.414p ps=14.88u pd=14.88u $ 8.6 uA from the replica's VBC, puts the output common mode at 598 mV for the hot start-up
 XMVBLL vbll VBL VSS VSS sg13_lv_nmos w=12u l=8u ng=6 as=2.106p ad=2.106p ps=14.49u pd=14.49u $ six load fingers
 XMVBLU VBL VBL vbll VSS sg13_lv_nmos w=96u l=1.04u ng=6 as=16.85p ad=16.85p ps=101.2u pd=101.2u $ six upper fingers, same composite as the loads
-XMLOCLP llp VBL VSS VSS sg13_lv_nmos w=12u l=8u ng=6 as=2.106p ad=2.106p ps=14.49u pd=14.49u $ six load fingers, 7.4 uA
-XMLOCLN lln VBL VSS VSS sg13_lv_nmos w=12u l=8u ng=6 as=2.106p ad=2.106p ps=14.49u pd=14.49u $ six load fingers, 7.4 uA
+XMLOCLP llp VBL VSS VSS sg13_lv_nmos w=12u l=8u ng=6 as=2.106p ad=2.106p ps=14.49u pd=14.49u $ six load fingers, 7.1 uA
+XMLOCLN lln VBL VSS VSS sg13_lv_nmos w=12u l=8u ng=6 as=2.106p ad=2.106p ps=14.49u pd=14.49u $ six load fingers, 7.1 uA
 XMLOCUP X1P VBL llp VSS sg13_lv_nmos w=96u l=1.04u ng=6 as=16.85p ad=16.85p ps=101.2u pd=101.2u $ upper fingers of the local share
 XMLOCUN X1N VBL lln VSS sg13_lv_nmos w=96u l=1.04u ng=6 as=16.85p ad=16.85p ps=101.2u pd=101.2u $ upper fingers of the local share
 
 * CMFB share of the loads
-XMCMP X1P CMG VSS VSS sg13_lv_nmos w=3.5u l=2.08u ng=2 as=1.19p ad=0.595p ps=8.36u pd=4.18u $ two CMO fingers, 3.6 uA at tt, 2.08 um halves its gds on X1
-XMCMN X1N CMG VSS VSS sg13_lv_nmos w=3.5u l=2.08u ng=2 as=1.19p ad=0.595p ps=8.36u pd=4.18u $ two CMO fingers, 3.6 uA at tt, 2.08 um halves its gds on X1
+XMCMP X1P CMG VSS VSS sg13_lv_nmos w=3.5u l=2.08u ng=2 as=1.19p ad=0.595p ps=8.36u pd=4.18u $ two CMO fingers, 4.0 uA at tt, 2.08 um halves its gds on X1
+XMCMN X1N CMG VSS VSS sg13_lv_nmos w=3.5u l=2.08u ng=2 as=1.19p ad=0.595p ps=8.36u pd=4.18u $ two CMO fingers, 4.0 uA at tt, 2.08 um halves its gds on X1
 
 .ends herd_stage1

@@ -13,7 +13,7 @@ XMLOADN OUTN VBP VDD VDD sg13_lv_pmos w=160u l=1.04u ng=80 as=27.88p ad=27.2p ps
 * Miller capacitors with nulling resistors
 XRZP X1P ZP VSS rppd w=2u l=20u $ 2.6 kOhm, zero above the output pole
 XRZN X1N ZN VSS rppd w=2u l=20u $ 2.6 kOhm, zero above the output pole
-XCCP ZP OUTP cap_cmim w=25.2u l=25.2u $ 0.95 pF, 11 MHz loop crossover, sets the CM crossover near 3.4 MHz for 49 degrees at fast with 1.08 V
-XCCN ZN OUTN cap_cmim w=25.2u l=25.2u $ 0.95 pF, 11 MHz loop crossover, sets the CM crossover near 3.4 MHz for 49 degrees at fast with 1.08 V
+XCCP ZP OUTP cap_cmim w=25.2u l=25.2u $ 0.95 pF, 11 MHz loop crossover, sets the CM crossover near 3.4 MHz for 51 degrees of pm_cm at fast with 1.08 V
+XCCN ZN OUTN cap_cmim w=25.2u l=25.2u $ 0.95 pF, 11 MHz loop crossover, sets the CM crossover near 3.4 MHz for 51 degrees of pm_cm at fast with 1.08 V
 
 .ends herd_stage2

@@ -26,8 +26,8 @@ Block diagram
 The amplifier is a two-stage Miller OTA. The first stage is a source-degenerated PMOS pair with NMOS
 loads, each a composite of an 8 um device under a wide 1.04 um device on one gate, which gives the
 stage 37 to 39 dB (``make x1``, schematic). The second stage is an NMOS common-source driver with PMOS
-loads and 0.95 pF Miller capacitors. The loaded open-loop gain is @@A0MIN@@ dB or more at every corner and at
-the fast corner with 1.08 V (loop bench, extracted OTA, CI run of @@CI@@).
+loads and 0.95 pF Miller capacitors. The loaded open-loop gain is 60.72 dB or more at every corner and at
+the fast corner with 1.08 V (loop bench, extracted OTA, CI run of 82322a2).
 
 Two loops hold the common mode. The CMFB senses the outputs with an rhigh divider, compares them with
 VOCM and drives two fingers of each first-stage load, which sets the output common mode. A local loop
@@ -132,67 +132,67 @@ limits are the specification's unless marked as the project's own.
      - Status
    * - 0.1% settling of a 0.8 Vpp differential output step (settle)
      - at most 250 ns
-     - 101.8
-     - 101.8
-     - 116.6
+     - 108.7
+     - 108.7
+     - 124.1
      - extracted OTA
-     - step bench, CI run of 8a1bdd0
+     - step bench, CI run of 82322a2
      - met
    * - differential loop phase margin (pm_dm)
      - at least 55 deg
-     - 62.98
-     - 71.09
-     - 77.81
+     - 63.99
+     - 71.71
+     - 78.26
      - extracted OTA
-     - loop bench, CI run of 8a1bdd0
+     - loop bench, CI run of 82322a2
      - met
    * - common-mode loop phase margin (pm_cm)
      - at least 45 deg
-     - 50.07
-     - 60.22
-     - 65.69
+     - 52.32
+     - 63.09
+     - 68.81
      - extracted OTA
-     - loop bench, CI run of 8a1bdd0
+     - loop bench, CI run of 82322a2
      - met
    * - closed-loop gain from the source's open-circuit voltage (1% error) (gain)
      - 3.96 to 4.04 V/V
-     - 3.975
+     - 3.974
      - 4.001
      - 4.024
      - extracted OTA
-     - step bench, CI run of 8a1bdd0
+     - step bench, CI run of 82322a2
      - met
    * - output common mode (vocm)
      - 585 to 615 mV
-     - 598.5
-     - 600.4
-     - 601
+     - 596.5
+     - 597.7
+     - 597.7
      - extracted OTA
-     - step bench, CI run of 8a1bdd0
+     - step bench, CI run of 82322a2
      - met
    * - THD at 1 MHz and 0.8 Vpp differential output (thd)
      - at most -60 dBc
-     - -80.46
-     - -80.46
-     - -76.59
+     - -79.15
+     - -79.15
+     - -75.36
      - extracted OTA
-     - thd bench, CI run of 8a1bdd0
+     - thd bench, CI run of 82322a2
      - met
    * - input offset after the start-up trim, every sample (offset_trimmed)
      - -0.6 to 0.6 mV
-     - -0.3046
+     - -0.2773
      - 
-     - 0.2846
+     - 0.2534
      - extracted OTA
-     - system bench, CI run of 8a1bdd0
+     - system bench, CI run of 82322a2
      - met
    * - supply current (idd)
      - at most 1.2 mA
-     - 0.5602
-     - 0.5602
-     - 0.5602
+     - 0.5744
+     - 0.5744
+     - 0.5744
      - extracted OTA
-     - step bench, CI run of 8a1bdd0
+     - step bench, CI run of 82322a2
      - met
    * - closed-loop gain after start-up calibration, whole IP (function_tt)
      - 3.96 to 4.04 V/V
@@ -200,31 +200,31 @@ limits are the specification's unless marked as the project's own.
      - 4.001
      - 4.001
      - extracted OTA
-     - system bench, CI run of 8a1bdd0
+     - system bench, CI run of 82322a2
      - met
    * - closed-loop gain after start-up calibration, whole IP (function)
      - 3.96 to 4.04 V/V
-     - 3.975
+     - 3.974
      - 4.001
      - 4.024
      - extracted OTA
-     - system bench, CI run of 8a1bdd0
+     - system bench, CI run of 82322a2
      - met
    * - output common mode 2 us after the supply ramp (startup)
      - 585 to 615 mV
-     - 597.7
-     - 602.7
-     - 602.7
+     - 593.3
+     - 599.5
+     - 599.5
      - extracted OTA
-     - step bench, CI run of 8a1bdd0
+     - step bench, CI run of 82322a2
      - met
    * - model 0.1% settling time against the transistor result (model_settle)
      - -15 to 15 %
-     - -2.91
-     - -2.91
-     - 5.25
+     - -3.2
+     - -3.2
+     - 3.17
      - model against the extracted OTA
-     - model bench, CI run of 8a1bdd0
+     - model bench, CI run of 82322a2
      - met
    * - self-checking logic bench failures (logic_bench)
      - at most 0
@@ -232,7 +232,7 @@ limits are the specification's unless marked as the project's own.
      - 0
      - 0
      - RTL around the model
-     - logic bench, CI run of 8a1bdd0
+     - logic bench, CI run of 82322a2
      - met
    * - unknown outputs after reset (logic_reset)
      - at most 0
@@ -240,7 +240,7 @@ limits are the specification's unless marked as the project's own.
      - 0
      - 0
      - RTL around the model
-     - logic bench, CI run of 8a1bdd0
+     - logic bench, CI run of 82322a2
      - met
    * - worst setup slack, slow corner (flow_setup)
      - at least 0 ns
@@ -248,7 +248,7 @@ limits are the specification's unless marked as the project's own.
      - 49.34
      - 49.34
      - routed trim SAR
-     - flow bench, CI run of 8a1bdd0
+     - flow bench, CI run of 82322a2
      - met
    * - worst hold slack, fast corner (flow_hold)
      - at least 0 ns
@@ -256,7 +256,7 @@ limits are the specification's unless marked as the project's own.
      - 0.1231
      - 0.1231
      - routed trim SAR
-     - flow bench, CI run of 8a1bdd0
+     - flow bench, CI run of 82322a2
      - met
    * - violations after detailed routing (flow_route)
      - at most 0
@@ -264,218 +264,298 @@ limits are the specification's unless marked as the project's own.
      - 0
      - 0
      - routed trim SAR
-     - flow bench, CI run of 8a1bdd0
+     - flow bench, CI run of 82322a2
      - met
    * - input offset before trim (reported only) (offset_untrimmed)
      - reported only
-     - -0.8911
+     - -1.356
      - 
-     - 1.151
+     - 1.58
      - extracted OTA
-     - system bench, CI run of 8a1bdd0
+     - system bench, CI run of 82322a2
      - reported
    * - input-referred noise at 1 MHz, estimated from .noise (noise)
      - at most 20 nV/rtHz, stretch
-     - 21.85
-     - 24.22
-     - 26.29
+     - 21.86
+     - 24.23
+     - 26.3
      - extracted OTA
-     - noise bench, CI run of 8a1bdd0
+     - noise bench, CI run of 82322a2
      - missed (stretch), pending
    * - input offset after a start-up trim with a 0.1 V differential source (offset_fullscale_source)
      - -0.6 to 0.6 mV
-     - -0.2248
+     - -0.276
      - 
-     - 0.2846
+     - 0.1859
      - extracted OTA
-     - system bench, CI run of 8a1bdd0
+     - system bench, CI run of 82322a2
      - met
    * - overshoot of the output common mode after a 10 mV step of VOCM, in percent of the output step (cm_overshoot)
      - at most 30 %
-     - 10.53
-     - 15.71
-     - 25.92
+     - 7.858
+     - 12.67
+     - 22.53
      - extracted OTA
-     - cmstep bench, CI run of 8a1bdd0
+     - cmstep bench, CI run of 82322a2
      - met
    * - 1% settling of the output common mode after a 10 mV step of VOCM, reported as 1 ms where it rings on to the end of the run (cm_settle)
      - at most 2000 ns
-     - 558.2
-     - 687.3
-     - 860.4
+     - 566
+     - 677.7
+     - 853.3
      - extracted OTA
-     - cmstep bench, CI run of 8a1bdd0
+     - cmstep bench, CI run of 82322a2
      - met
    * - 0.1% recovery of the differential output after 3 us at three times full scale, with the source stepped to -0.1 V (overdrive_settle)
      - at most 500 ns
-     - 245.6
-     - 245.6
-     - 378.1
+     - 131.1
+     - 227.1
+     - 322.5
      - extracted OTA
-     - overdrive bench, CI run of 8a1bdd0
+     - overdrive bench, CI run of 82322a2
      - met
    * - largest deviation of the output common mode from 600 mV from the end of the overdrive on (overdrive_cm)
      - at most 100 mV
-     - 384.1
-     - 503.4
-     - 503.4
+     - 345.2
+     - 452.5
+     - 459.1
      - extracted OTA
-     - overdrive bench, CI run of 8a1bdd0
+     - overdrive bench, CI run of 82322a2
      - missed, pending
    * - time until the output common mode stays within 15 mV of its final value after the overdrive, 1 ms where it never does (overdrive_cm_settle)
      - at most 1000 ns
-     - 480.5
-     - 790.1
-     - 790.1
+     - 254.4
+     - 254.4
+     - 758.1
      - extracted OTA
-     - overdrive bench, CI run of 8a1bdd0
+     - overdrive bench, CI run of 82322a2
      - met
    * - output common mode within 10 mV of 600 mV, the worst of zero differential and both step levels (vocm_centred)
      - 590 to 610 mV
-     - 598.5
-     - 600.4
-     - 601
+     - 596.5
+     - 597.7
+     - 597.7
      - extracted OTA
-     - step bench, CI run of 8a1bdd0
+     - step bench, CI run of 82322a2
      - met
    * - output common mode within 10 mV of 600 mV at the low-supply crossing (vocm_low_supply)
      - 590 to 610 mV
-     - 598.1
+     - 595.6
      - 
-     - 598.1
+     - 595.6
      - extracted OTA
-     - step bench, CI run of 8a1bdd0
+     - step bench, CI run of 82322a2
      - met
    * - output common mode over 20 mismatch seeds at every corner (vocm_mismatch)
      - 585 to 615 mV
-     - 591.4
+     - 589.4
      - 
-     - 608.7
+     - 603.3
      - extracted OTA
-     - step_short bench, CI run of 8a1bdd0
+     - step_short bench, CI run of 82322a2
      - met
    * - output common mode 2 us after the outputs are released from VDD (startup_low_supply)
      - 585 to 615 mV
-     - 589.1
+     - 593.5
      - 
-     - 589.1
+     - 593.5
      - extracted OTA
-     - step bench, CI run of 8a1bdd0
+     - step bench, CI run of 82322a2
      - met
    * - output common mode 2 us after a 1 us supply ramp, with the outputs free and the bias present (powerup)
      - 585 to 615 mV
-     - 598.5
-     - 600.4
-     - 601
+     - 596.7
+     - 598.1
+     - 599.1
      - extracted OTA
-     - powerup bench, CI run of 8a1bdd0
+     - powerup bench, CI run of 82322a2
      - met
    * - output common mode 2 us after outputs held at ground are released as the bias starts (release_low)
      - 585 to 615 mV
-     - 597.7
-     - 602.9
-     - 602.9
+     - 596
+     - 599.9
+     - 599.9
      - extracted OTA
-     - release_low bench, CI run of 8a1bdd0
+     - release_low bench, CI run of 82322a2
      - met
    * - closed-loop gain within 0.75% of 4 (gain_centred)
      - 3.97 to 4.03 V/V
-     - 3.975
+     - 3.974
      - 4.001
      - 4.024
      - extracted OTA
-     - step bench, CI run of 8a1bdd0
+     - step bench, CI run of 82322a2
      - met
    * - closed-loop gain within 0.75% of 4 at the low-supply crossing (gain_low_supply)
      - 3.97 to 4.03 V/V
-     - 3.974
+     - 3.973
      - 
-     - 3.974
+     - 3.973
      - extracted OTA
-     - step bench, CI run of 8a1bdd0
+     - step bench, CI run of 82322a2
      - met
    * - closed-loop gain over 20 mismatch seeds (gain_mismatch)
      - 3.97 to 4.03 V/V
-     - 3.97
+     - 3.971
      - 
      - 4.029
      - extracted OTA
-     - step_short bench, CI run of 8a1bdd0
+     - step_short bench, CI run of 82322a2
      - met
    * - loaded open-loop DC gain of the OTA, the plan's budget for the gain error (a0)
      - at least 60 dB
-     - 62.29
-     - 64.48
-     - 65.26
+     - 61.32
+     - 63.66
+     - 64.57
      - extracted OTA
-     - loop bench, CI run of 8a1bdd0
+     - loop bench, CI run of 82322a2
      - met
    * - loaded open-loop DC gain of the OTA at the low-supply crossing (a0_low_supply)
      - at least 60 dB
-     - 61.73
+     - 60.72
      - 
-     - 61.73
+     - 60.72
      - extracted OTA
-     - loop bench, CI run of 8a1bdd0
+     - loop bench, CI run of 82322a2
      - met
    * - common-mode loop gain at 10 Hz, real part with its sign, so that no inner positive loop dominates (t_cm_dc)
      - at least 10 V/V
-     - 1071
-     - 1750
-     - 3050
+     - 160.5
+     - 196.7
+     - 251.8
      - extracted OTA
-     - loop bench, CI run of 8a1bdd0
+     - loop bench, CI run of 82322a2
      - met
    * - common-mode loop gain at 10 Hz at the low-supply crossing (t_cm_dc_low_supply)
      - at least 10 V/V
-     - 1004
+     - 149.3
      - 
-     - 1004
+     - 149.3
      - extracted OTA
-     - loop bench, CI run of 8a1bdd0
+     - loop bench, CI run of 82322a2
      - met
    * - common-mode loop phase margin at the low-supply crossing (pm_cm_low_supply)
      - at least 45 deg
-     - 48.92
+     - 51.23
      - 
-     - 48.92
+     - 51.23
      - extracted OTA
-     - loop bench, CI run of 8a1bdd0
+     - loop bench, CI run of 82322a2
      - met
    * - differential loop phase margin at the low-supply crossing (pm_dm_low_supply)
      - at least 55 deg
-     - 62.62
+     - 63.7
      - 
-     - 62.62
+     - 63.7
      - extracted OTA
-     - loop bench, CI run of 8a1bdd0
+     - loop bench, CI run of 82322a2
+     - met
+   * - common-mode loop gain at 10 Hz with the summing nodes at gain 2's common mode (t_cm_gain2)
+     - at least 10 V/V
+     - 160.4
+     - 
+     - 256.7
+     - extracted OTA
+     - loop bench, CI run of 82322a2
+     - met
+   * - common-mode loop gain at 10 Hz with the summing nodes at gain 2's common mode, 20 mismatch seeds (t_cm_gain2_mismatch)
+     - at least 10 V/V
+     - 222.1
+     - 
+     - 293.6
+     - extracted OTA
+     - loop bench, CI run of 82322a2
+     - met
+   * - common-mode loop gain at 10 Hz with the summing nodes at gain 8's common mode (t_cm_gain8)
+     - at least 10 V/V
+     - 160.5
+     - 
+     - 251.2
+     - extracted OTA
+     - loop bench, CI run of 82322a2
+     - met
+   * - common-mode loop phase margin with the summing nodes at gain 2's common mode (pm_cm_gain2)
+     - at least 45 deg
+     - 52.25
+     - 
+     - 65.92
+     - extracted OTA
+     - loop bench, CI run of 82322a2
+     - met
+   * - common-mode loop phase margin at gain 2's summing-node common mode and the low-supply crossing (pm_cm_gain2_low_supply)
+     - at least 45 deg
+     - 50.84
+     - 
+     - 50.84
+     - extracted OTA
+     - loop bench, CI run of 82322a2
+     - met
+   * - common-mode loop phase margin with the summing nodes at gain 8's common mode (pm_cm_gain8)
+     - at least 45 deg
+     - 52.35
+     - 
+     - 69.4
+     - extracted OTA
+     - loop bench, CI run of 82322a2
+     - met
+   * - common-mode loop phase margin at gain 8's summing-node common mode and the low-supply crossing (pm_cm_gain8_low_supply)
+     - at least 45 deg
+     - 51.38
+     - 
+     - 51.38
+     - extracted OTA
+     - loop bench, CI run of 82322a2
+     - met
+   * - output common mode 2 us after the outputs are released from VDD, at 95 C (startup_hot)
+     - 585 to 615 mV
+     - 594.7
+     - 
+     - 594.7
+     - extracted OTA
+     - step bench, CI run of 82322a2
+     - met
+   * - output common mode 2 us after the outputs are released from VDD, slow transistors at 95 C, 20 mismatch seeds (startup_hot_mismatch)
+     - 585 to 615 mV
+     - 604.8
+     - 
+     - 616.9
+     - extracted OTA
+     - step bench, CI run of 82322a2
+     - missed, pending
+   * - output common mode 2 us after outputs held at ground are released, at 95 C (release_low_hot)
+     - 585 to 615 mV
+     - 585.8
+     - 
+     - 585.8
+     - extracted OTA
+     - release_low bench, CI run of 82322a2
      - met
    * - code held by the trim after start-up, never at either end of the range (held_code)
      - 1 to 62
-     - 30
+     - 28
      - 
-     - 36
+     - 37
      - extracted OTA
-     - system bench, CI run of 8a1bdd0
+     - system bench, CI run of 82322a2
      - met
    * - worst error of a trim DAC bit weight, which adds to the half LSB that the search leaves (trim_weight)
      - -0.5 to 0.5 LSB
-     - 0.004605
-     - 0.005931
-     - 0.008364
+     - 0.004628
+     - 0.005921
+     - 0.00835
      - schematic DAC, read by the model bench
-     - model bench, CI run of 8a1bdd0
+     - model bench, CI run of 82322a2
      - met
    * - 0.1% settling of a 0.8 Vpp differential output step, OTA core extracted (settle)
      - at most 250 ns
-     - 101.6
-     - 101.6
-     - 116.7
+     - 108.5
+     - 108.5
+     - 124.2
      - extracted OTA core alone
-     - step bench, CI run of 8a1bdd0
+     - step bench, CI run of 82322a2
      - met
 
-All figures are from the CI run of commit 8a1bdd0 on a clean clone with an empty HOME (bash .ci/run), written into this table by ``doc/results.py``.
+All figures are from the CI run of commit 82322a2 on a clean clone with an empty HOME (bash .ci/run), written into this table by ``doc/results.py``.
 
 .. results-table-end
 
@@ -576,7 +656,7 @@ and the transistors for settling margins. The long linearity records of the mode
 Area
 ----
 
-The OTA core is drawn and measures 137.6 um by 242.1 um (33318 um2). The other analog blocks are not
+The OTA core is drawn and measures 139.6 um by 266.1 um (37153 um2). The other analog blocks are not
 drawn yet, and their area is an estimate from ``make area``: the device footprints of each netlist times
 the ratio of drawn area to device footprint of the OTA core (1.85). The trim SAR is placed and routed
 by the kit's OpenROAD flow (``make flow``).
@@ -588,25 +668,25 @@ by the kit's OpenROAD flow (``make flow``).
      - Area (um2)
      - Source
    * - herd_ota
-     - 33318
+     - 37153
      - drawn layout
    * - herd_feedback
-     - 20312
+     - 20252
      - estimate
    * - herd_bias
-     - 5410
+     - 5392
      - estimate
    * - herd_trim_dac
-     - 1129
+     - 1125
      - estimate
    * - herd_switches
-     - 202
+     - 201
      - estimate
    * - herd_comparator
      - 91
      - estimate
    * - analog total
-     - 60462, of which 27144 estimated
+     - 64215, of which 27062 estimated
      -
    * - herd_trim_sar
      - 2281 of cells in a 150 um by 150 um die
@@ -616,7 +696,7 @@ Curves
 ------
 
 The curves below were drawn by ``doc/plot_curves.py`` from the waveforms that the benches wrote at tt
-in the CI run of 8a1bdd0. ``make plots`` runs the same benches at tt with ``signoff sim`` and draws them
+in the CI run of 82322a2. ``make plots`` runs the same benches at tt with ``signoff sim`` and draws them
 again.
 
 .. figure:: step_tt.png
@@ -652,10 +732,11 @@ again.
 Open items
 ----------
 
-After an overdrive the output common mode leaves 600 mV by 384 to 503 mV, against the project's
-100 mV. The differential output recovers within 378 ns and the common mode returns to its window within
-790 ns (overdrive bench, extracted OTA, CI run of 8a1bdd0), so you lose a few conversions after an
-overload, and the ADC must tolerate the excursion. The start-up readings miss at hot corner crossings
-run outside CI, where the output common mode is still recovering 2 us after a release (563 to 620 mV,
-``crossings.rst`` and the step bench with 20 seeds at slow and 95 C, extracted OTA), and the noise stretch row is missed, because the feedback network alone gives about
-18 nV/rtHz. ``signoff/pending`` lists each open item with its reason and best figure.
+After an overdrive the output common mode leaves 600 mV by 345.2 to 459.1 mV, against the project's
+100 mV. The differential output recovers within 322.5 ns and the common mode returns to its window within
+758.1 ns (overdrive bench, extracted OTA, CI run of 82322a2), so you lose a few conversions after an
+overload, and the ADC must tolerate the excursion. At slow and 95 C the output common mode is still
+recovering 2 us after the outputs are released from VDD, and over 20 seeds it reads up to
+616.9 mV against 615 mV (step bench, extracted OTA, same run). The noise stretch row is missed, because the
+feedback network alone gives about 18 nV/rtHz. ``signoff/pending`` lists each open item with its reason
+and best figure.

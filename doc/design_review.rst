@@ -327,7 +327,7 @@ that answers them (``doc/design_notes.rst``, Common-mode control) was given, as 
 commit 1a5e7a6, to a reviewer who had no part in it, with the specification, the plan and the circuits.
 The reviewer ran its schematic with ``signoff sim`` at the corners, crossings and 20 seeds of each
 case, and with scratch benches of its own, and reported M1 to M6. Figures in the last
-column come from the CI run of commit @@CI@@ with the OTA core extracted, unless another run is named.
+column come from the CI run of commit 82322a2 with the OTA core extracted, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -347,8 +347,8 @@ column come from the CI run of commit @@CI@@ with the OTA core extracted, unless
        stage-2 load current, six load fingers per side steered through VBL) divides the common-mode
        resistance at X1 by about eight. Its feed comes from the replica's VBC, so that its fingers
        keep the replica's cancellation of the tail.
-     - ``t_cm_gain2`` at every corner, @@t_cm_gain2@@, ``t_cm_gain2_mismatch``, @@t_cm_gain2_mismatch@@
-       over 20 seeds at slow, and ``t_cm_gain8``, @@t_cm_gain8@@.
+     - ``t_cm_gain2`` at every corner, 160.4 to 256.7, ``t_cm_gain2_mismatch``, 222.1 to 293.6
+       over 20 seeds at slow, and ``t_cm_gain8``, 160.5 to 251.2.
    * - H2
      - The overdrive bench gave a common-mode deviation of 384 to 503 mV and a differential recovery of
        246 to 378 ns.
@@ -356,17 +356,17 @@ column come from the CI run of commit @@CI@@ with the OTA core extracted, unless
      - None that meets the row. The local loop holds the X1 common mode, but the CMFB winds up while
        both outputs are clipped and the start-up clamps conduct into the low output. Three attempts
        are in ``doc/design_notes.rst`` (Overdrive recovery).
-     - ``overdrive_cm``, @@overdrive_cm@@, missed and in ``signoff/pending``. ``overdrive_settle``,
-       @@overdrive_settle@@, and ``overdrive_cm_settle``, @@overdrive_cm_settle@@, are met.
+     - ``overdrive_cm``, 345.2 to 459.1 mV, missed and in ``signoff/pending``. ``overdrive_settle``,
+       131.1 to 322.5 ns, and ``overdrive_cm_settle``, 254.4 to 758.1 ns, are met.
    * - H3
      - The start-up readings missed at hot crossings, 563.3 to 619.7 mV.
      - moderate
      - The local loop's X1CM sense is bypassed by 0.2 pF, so that the loop follows the X1 overshoot
        after the release, and the output common mode is set at 598 mV, which leaves room for the 4 to
        9 mV of recovery still under way 2 us after the release at slow and 95 C.
-     - ``startup_hot`` at tt and 95 C, @@startup_hot@@, ``release_low_hot``, @@release_low_hot@@, and the
+     - ``startup_hot`` at tt and 95 C, 594.7 mV, ``release_low_hot``, 585.8 mV, and the
        crossings page (``doc/crossings.rst``), where every start-up reading is met. ``startup_hot_mismatch``
-       over 20 seeds at slow and 95 C reads @@startup_hot_mismatch@@, missed and in ``signoff/pending``
+       over 20 seeds at slow and 95 C reads 604.8 to 616.9 mV, missed and in ``signoff/pending``
        with its three attempts.
    * - H4
      - The logic bench ran the model on its defaults, the loop fit from before the composite loads.
@@ -387,12 +387,12 @@ column come from the CI run of commit @@CI@@ with the OTA core extracted, unless
      - serious
      - No element across X1. The X1 sense strings end at X1CM, which carries no differential signal, and
        put 0.5 uS on each X1 node.
-     - ``a0_low_supply``, @@a0_low_supply@@ at fast with 1.08 V.
+     - ``a0_low_supply``, 60.72 dB at fast with 1.08 V.
    * - K2
      - An outer CM loop at the second stage drops T_cm below 10.
      - serious
      - The outer loop stays at X1 through the CMFB shares, and the local loop works beside it.
-     - ``t_cm_dc``, @@t_cm_dc@@, and ``t_cm_dc_low_supply``, @@t_cm_dc_low_supply@@.
+     - ``t_cm_dc``, 160.5 to 251.8, and ``t_cm_dc_low_supply``, 149.3.
    * - K3
      - An rppd shunt at gain 2 alone leaves the inner loop at 0.64 to 0.81.
      - moderate
@@ -410,8 +410,8 @@ column come from the CI run of commit @@CI@@ with the OTA core extracted, unless
      - The plan gave the differential resistance at X1 as the common-mode one.
      - minor
      - The local loop was sized against the common-mode resistance (370 to 440 kOhm).
-     - T_cm at 10 Hz fell from 1004 to 3050 to @@t_cm_dc@@ at the corners, the factor by which the
-       local loop divides it.
+     - T_cm at 10 Hz is 160.5 to 251.8 at the corners, against 1071 to 3050 before the local loop, which
+       is the factor by which the local loop divides the common-mode resistance at X1.
    * - F3
      - With a scratch gain-2 network T_cm at 10 Hz was negative in 16 of 20 seeds at slow.
      - moderate
@@ -422,8 +422,8 @@ column come from the CI run of commit @@CI@@ with the OTA core extracted, unless
        unselected strings of the other gains.
      - moderate
      - Miller capacitors of 0.95 pF and the 0.2 pF X1CM bypass.
-     - ``pm_cm_low_supply``, @@pm_cm_low_supply@@, ``pm_cm_gain2_low_supply``,
-       @@pm_cm_gain2_low_supply@@, and ``pm_cm_gain8_low_supply``, @@pm_cm_gain8_low_supply@@. The strings
+     - ``pm_cm_low_supply``, 51.23 degrees, ``pm_cm_gain2_low_supply``,
+       50.84 degrees, and ``pm_cm_gain8_low_supply``, 51.38 degrees. The strings
        of the other gains are not built, so G1 stays open.
    * - M1
      - With a scratch gain-2 network (17 kOhm Rf) T_cm at 10 Hz was -12897 to 3989 over 20 seeds at slow,
@@ -439,7 +439,7 @@ column come from the CI run of commit @@CI@@ with the OTA core extracted, unless
      - serious
      - The local diode is fed from VBC, which the replica sets, so the local fingers follow the tail as
        the other loads do.
-     - ``t_cm_gain2_mismatch``, @@t_cm_gain2_mismatch@@, where T_cm at 0.27 V now equals T_cm at 0.2 V
+     - ``t_cm_gain2_mismatch``, 222.1 to 293.6, where T_cm at 0.27 V now equals T_cm at 0.2 V
        within a few percent, so the inner loop is small against one.
    * - M3
      - The overdrive deviation was 472 mV at tt, 464 mV at slow and 360 mV at fast.
@@ -450,17 +450,17 @@ column come from the CI run of commit @@CI@@ with the OTA core extracted, unless
      - At slow with 95 C the start-up reading was 606.6 to 617.2 mV over 20 seeds.
      - moderate
      - As H3.
-     - ``startup_hot_mismatch``, @@startup_hot_mismatch@@, missed and in ``signoff/pending``.
+     - ``startup_hot_mismatch``, 604.8 to 616.9 mV, missed and in ``signoff/pending``.
    * - M5
      - ``gain_mismatch`` reached 4.0327 at slow over 20 seeds, against 4.03. The added devices change the
        mismatch draws of every seed.
      - moderate
-     - @@M5FIX@@
-     - ``gain_mismatch``, @@gain_mismatch@@.
+     - The Rf trim segment went from 2.2 um to 2.44 um, which centres the extracted gain over the seeds.
+     - ``gain_mismatch``, 3.971 to 4.029.
    * - M6
      - The 2 MOhm sense strings cost 0.8 dB of A0, which left 60.05 dB at fast with 1.08 V and the
        summing nodes at gain 8's 0.244 V.
      - minor
      - None at gain 4, where ``a0_low_supply`` has 0.7 dB of room. The gain-8 network's lighter load
        adds about 1 dB, and a0 is to be read with that network when it is built.
-     - ``a0_low_supply``, @@a0_low_supply@@.
+     - ``a0_low_supply``, 60.72 dB.
