@@ -4,8 +4,9 @@ HERD datasheet
 HERD is a fully differential ADC driver with a closed-loop gain of 4 and a self-trimmed input offset.
 You place it between a 1 kOhm differential source and the 10-bit diagnostics ADC of an
 optical-transceiver chip on IHP SG13G2. It drives 2 pF per side at a 0.6 V output common mode, settles
-a 0.8 Vpp step to 0.1% in 117 ns at worst, and trims its own input offset to within 0.6 mV at start-up.
-It uses sg13_lv devices only and works from 1.08 V to 1.32 V and from -40 C to 95 C.
+a 0.8 Vpp step to 0.1% within the specification's 250 ns (124.1 ns at worst with the OTA core
+extracted, at the tt, slow and fast corners of the table below), and trims its own input offset to
+within 0.6 mV at start-up. It uses sg13_lv devices only and works from 1.08 V to 1.32 V and from -40 C to 95 C.
 
 Block diagram
 -------------
@@ -64,7 +65,7 @@ Pins
      - to the ADC, 2 pF per side, 0.8 Vpp differential full scale
    * - VOCM
      - input
-     - 0.6 V output common-mode reference
+     - 0.6 V output common-mode reference, from a source of at most 1 kOhm
    * - IBIAS
      - input
      - 10 uA bias current into the chip
@@ -95,7 +96,7 @@ Operating conditions
    * - load
      - 2 pF per side
    * - VOCM
-     - 0.6 V
+     - 0.6 V, from a source of at most 1 kOhm
    * - IBIAS
      - 10 uA
    * - CLK during calibration
@@ -612,8 +613,10 @@ starts, and it takes three cycles a bit, MSB first.
 
 DONE rises at the 22nd rising clock edge after RST_N rises, 22 us with a 1 MHz clock. While SHORT is
 high, SW_SHORT (10 Ohm) joins the input pins, and while FB_OPEN is high, SW_SUM joins the summing
-nodes. The half-LSB cell makes the search round to the nearer code, so the residual offset is at most
-half an LSB plus the error of the bit weights. The LSB is 0.40 mV at the source at tt (model bench).
+nodes. The half-LSB cell makes the search round to the nearer code, so the offset that the search reads
+is left within half an LSB plus the error of the bit weights. The feedback network carries no steady
+current while the search reads, so the mismatch of its resistors and switches lies outside the search
+and adds to the residual (row offset_trimmed). The LSB is 0.40 mV at the source at tt (model bench).
 
 Keep the source at zero differential while DONE is low. A full-scale source leaves about 1 mV across
 SW_SHORT, which the closed-loop preset carries onto the output, and it can move the result by one code
