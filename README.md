@@ -86,9 +86,11 @@ The logic bench also ran one listed miss, a full-scale source with an offset 0.1
 boundary, which ends one code off and is kept in `signoff/pending`. The three planted faults of
 `signoff/herd.toml` and the two of `signoff/herd_ota.toml` were each caught in that run. The whole CI run
 took 45 minutes on 8 cores, of which `signoff run signoff/herd.toml` spent 2149 s on its rows and 343 s
-on its faults, and a second CI run on commit 8d17cbc gave the same values in 51 minutes. That is over the
-25 minutes aimed at. The extracted core with the local common-mode loop
-carries 1702 capacitors against 926 before, 1218 of them couplings under 0.3 fF, and the 63 system runs
+on its faults, and a second CI run on commit 8d17cbc gave the same values in 51 minutes. A CI run on
+commit b6e0a1c, whose circuits differ from those of 82322a2 only in comments, gave `doc/results.py` the
+same tables and took 67 minutes (3115 s on the rows and 535 s on the faults). That is over the 25
+minutes aimed at. The extracted core with the local common-mode loop carries 1702 capacitors against
+926 before, 1218 of them couplings under 0.3 fF, and the 63 system runs
 took 161 s each. One system run at tt takes 127 s against 66 s with the core before the change
 (`signoff sim`, one run each). The same deck run by ngspice without the small couplings took 48 s
 instead of 112 s and gave the same figures, so a tighter drawing of the local loop's wiring is where the
