@@ -465,8 +465,7 @@ column come from the CI run of commit 82322a2 with the OTA core extracted, unles
        adds about 1 dB, and a0 is to be read with that network when it is built.
      - ``a0_low_supply``, 60.72 dB.
    * - DS1
-     - The datasheet claimed 117 ns worst-case settling and a trim residual within half an LSB, and omitted
-       VOCM's source.
+     - The datasheet claimed 117 ns worst settling, a residual within half an LSB, and no VOCM source.
      - minor
-     - 124.1 ns, a bound on what the search reads only, and VOCM from at most 1 kOhm.
-     - ``doc/datasheet.rst``.
+     - The table's worst settling, a bound on the search's reading only, VOCM from at most 1 kOhm.
+     - ``settle`` row, 124.1 ns.
